@@ -1,0 +1,67 @@
+* kalstart current limiter bench
+
+.param vdd=1.8
+.include ../spice/pass_device.spice
+.include ../spice/current_limiter.spice
+
+* supply, reference and bias
+vin vin 0 {vdd}
+vref refsrc 0 0.6
+rref refsrc vref 10k
+ibias ibias 0 1u
+
+* enable at 2 us, ss_rst pulse of one clock at 100 us
+ven ensrc 0 pwl(0 0 2u 0 2.002u {vdd})
+ren ensrc en 1k
+vrst rstsrc 0 pwl(0 0 100u 0 100.002u {vdd} 100.5u {vdd} 100.502u 0)
+rrst rstsrc ss_rst 1k
+
+xpass vin gate vout sense pass_device
+xlimit vin 0 sense vout vref ibias lim ss ss_rst en current_limiter
+css ss 0 50f
+
+* gate driver stand-in
+* 20 uA pull-up from a kit mirror
+ipu pubias 0 20u
+xpudio pubias pubias vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpu gate pubias vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* source follower and the driver's lim device
+xfollow drain follow gate vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlimdev drain lim 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* error amplifier stand-in, ideal pi on vout at 1.2 V
+gerr 0 integ vout setpoint 1m
+vset setpoint 0 1.2
+rprop integ integc 20k
+cint integc 0 400p
+rleak integ 0 1g
+* the follower gate may go below vss so the stand-in reaches the gate levels of the ss corner
+bfollow follow 0 v = max(-0.6, min({vdd}, v(integ) + 0.3))
+
+* output
+cout vout 0 1u
+rmin vout 0 12k
+vload vout loadin 0
+iload loadin 0 pwl(0 0 150u 0 350u 60m)
+
+.tran 20n 360u
+
+.control
+run
+meas tran t_ss1 when v(ss)=0.1 rise=1
+meas tran t_ss5 when v(ss)=0.5 rise=1
+let ss_slope_mV_per_us = 400/((t_ss5 - t_ss1)*1e6)
+meas tran t_rst when v(ss_rst)=0.9 rise=1
+let t_probe = t_rst + 500n
+meas tran ss_probe find v(ss) at=$&t_probe
+let ss_reset_mV = ss_probe*1000
+meas tran vstart find v(vout) at=149u
+let vtrip = 0.99*vstart
+meas tran t_trip when v(vout)=$&vtrip fall=1 from=150u
+meas tran itrip find i(vload) at=$&t_trip
+let trip_mA = itrip*1000
+echo "trip_mA = $&trip_mA"
+echo "ss_slope_mV_per_us = $&ss_slope_mV_per_us"
+echo "ss_reset_mV = $&ss_reset_mV"
+.endc
+.end

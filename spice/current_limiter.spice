@@ -1,0 +1,127 @@
+* kalstart current limiter with soft-start
+
+.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en
+
+* enable
+xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias
+* 1 uA from the bias block, 1 uA into the nmos bias
+xbdio ibias ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbnsrc nbias ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sense cascode
+* holds sense at vout so the replica sees the main vsd, in dropout too
+* symmetrical ota so cgate can swing near vss for the cascode's vsg at 0.4 mA
+xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcinv outa vout ctail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcins outb sense ctail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcdioa outa outa vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdiob outb outb vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcupa cgate outa vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcupb cdown outb vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdnd cdown cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdno cgate cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.2 pF sets the dominant pole of the equaliser loop
+xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 40/0.35 lvt passes 0.5 mA with cgate above the ota's low limit
+xcasc sense_c cgate sense sense sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* sense mirror
+* low-vgs diode leaves the cascode headroom with vout at 0.6 V
+xsndio sense_c sense_c vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+xsnout rpmir sense_c vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrpdio rpmir rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xrpout rlim rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* limit resistor
+* 17.3 kohm, N 100 and the 10:1 mirror give a static trip of about 34 mA
+* the trip seen on a 0.3 mA/us ramp is about 40 mA because lim needs several us to come down from vin
+xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=6
+xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=9.46
+
+* limit amplifier
+* 0.125 uA tail, 100 kohm and 1.8 pF put the zero near 0.9 MHz for about 55 deg with the 10 pF gate
+xltail ltail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlinr lmir vref ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlinl lim rlim ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* small loads keep the mirror pole near 20 MHz
+xlldd lmir lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xllds lim lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlres lim lzero vss sky130_fd_pr__res_high_po_0p35 l=100
+xlcap lzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xlon lim en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* overload catch
+* the tap sits at 0.36 V at trip, so this stays off in the loop but pulls lim down within 0.5 us in a hard short
+xlcatch lim rtap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* soft-start current
+* vref across 600 kohm of the same resistor as rlim, 1 uA
+xstail stail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinr smir vref stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinl sgate sres stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsldd smir smir vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslds sgate smir vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 pF keeps the step response free of ringing
+xcsc sgate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* the follower is parked off with en low, because vref stays up in shutdown
+xsgoff sgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsfol spmir sgate sres vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrss sres vss vss sky130_fd_pr__res_high_po_0p35 l=594
+* 20:1 down to 50 nA, stacked pairs so the ratio holds with the vsd of the ss ramp
+xspdio spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ m=20
+xspdio2 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ m=20
+xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspout2 ss spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* soft-start capacitor
+* 5 pF, 50 nA gives 10 mV/us
+xcss ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xssrst ss ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xssoff ss enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends current_limiter

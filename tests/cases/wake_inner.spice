@@ -1,0 +1,2 @@
+* inner file
+rinner a 0 1k

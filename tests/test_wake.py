@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import wake  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_figures_reads_printed_lines_only():
+    text = "vout_mV = 1.2e+03\nregulated           =  1.1e+00 at=  1.9e-05\ntrim_code = 2.7e+01\nnoise\n"
+    assert wake.figures(text) == {"vout_mv": 1200.0, "trim_code": 27.0}
+
+
+def test_figures_refuses_a_garbled_number():
+    with pytest.raises(ValueError, match="unreadable"):
+        wake.figures("trim_code = 2.7e+0x1\n")
+
+
+def test_deck_reads_includes_and_drops_the_header_defaults():
+    text = wake.deck(CASES / "wake_outer.sp", ".param vdd=1.62\n.temp -20", "* cells", "./kalstart_ctrl.vvp")
+    lines = text.splitlines()
+    assert lines[0] == "* outer deck for the include test"
+    assert ".param vdd=1.62" in lines
+    assert ".param vdd=1.8" not in lines
+    assert ".param other=2" in lines
+    assert "rinner a 0 1k" in lines
+    assert 'sim_args=["./kalstart_ctrl.vvp"]' in text
+    assert lines.index("* cells") < lines.index("rinner a 0 1k")
+
+
+def test_deck_without_title_fails(tmp_path):
+    (tmp_path / "bare.sp").write_text(".param vdd=1.8\n")
+    with pytest.raises(ValueError, match="title"):
+        wake.deck(tmp_path / "bare.sp", "", "", "x")
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "broken.sp").write_text("* broken\n.include nowhere.spice\n")
+    with pytest.raises(FileNotFoundError):
+        wake.deck(tmp_path / "broken.sp", "", "", "x")
+
+
+def test_code_difference_both_orders(tmp_path, monkeypatch, capsys):
+    for first, second in ((27, 25), (25, 27)):
+        outputs = iter([{"dc_code": second, "raw_offset_mv": 3.0},
+                        {"vout_mv": 1200.0, "vout_error_mv": 2.0, "t_ready_us": 90.0,
+                         "trim_code": first, "rewake_code": first}])
+        monkeypatch.setattr(wake, "simulate", lambda folder, name, text: next(outputs))
+        monkeypatch.setattr(wake, "deck", lambda *arguments: "")
+        built = tmp_path / "build" / "ctrl"
+        built.mkdir(parents=True, exist_ok=True)
+        (built / "kalstart_ctrl.vvp").write_text("")
+        monkeypatch.setattr(wake, "BENCHES", tmp_path / "benches")
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "wake_outer.sp"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "wake_outer.sp"))
+        wake.main()
+        printed = wake.figures(capsys.readouterr().out)
+        assert printed["code_diff"] == 2
+        assert printed["rewake_diff"] == 0
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    outputs = iter([{"dc_code": 20, "raw_offset_mv": 1.0}, {"vout_mv": 1200.0}])
+    monkeypatch.setattr(wake, "simulate", lambda folder, name, text: next(outputs))
+    monkeypatch.setattr(wake, "deck", lambda *arguments: "")
+    built = tmp_path / "build" / "ctrl"
+    built.mkdir(parents=True)
+    (built / "kalstart_ctrl.vvp").write_text("")
+    monkeypatch.setattr(wake, "BENCHES", tmp_path / "benches")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "wake_outer.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "wake_outer.sp"))
+    with pytest.raises(SystemExit, match="no vout_error_mv"):
+        wake.main()
+
+
+def test_simulation_error_fails(tmp_path):
+    text = "* broken deck\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        wake.simulate(tmp_path, "broken.sp", text)
+
+
+def test_simulation_figures(tmp_path):
+    text = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet half_V = v(b)\nprint half_V\n.endc\n.end\n"
+    assert wake.simulate(tmp_path, "divider.sp", text) == {"half_v": pytest.approx(0.75)}
