@@ -26,9 +26,10 @@ xfol low in gate gate sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=30
 xdets dref ibias vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdref vss vss dref dref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdet det in dref dref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
-xdetd det det vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up to 130 ua
-xdown gate det low vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=10 ad=7.25 as=8.7 pd=65.8 ps=79.0
+* lvt diode and mirror, so that det stays below dref at -20C and the detector keeps its vsd
+xdetd det det vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 200 times the detector current, up to about 130 ua
+xdown gate det low vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=30.45 pd=222.9 ps=234.1
 
 * series devices
 * every pull-down current passes the enable and the limit devices
