@@ -1,8 +1,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-WAKE_RUN = build/signoff/kalstart/spec/wake/tt
+WAKE_RUN = build/signoff/kalstart.sim.wake/spec/wake/tt
 
-.PHONY: ctrl test wake clean
+.PHONY: setup ctrl test wake clean
+
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 ctrl: build/ctrl/kalstart_ctrl.vvp
 
@@ -11,14 +18,15 @@ build/ctrl/kalstart_ctrl.vvp: rtl/kalstart_ctrl.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -Wall -s kalstart_ctrl -o $@ $<
 
-test: ctrl
+test: setup ctrl
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/kalstart.toml
 
-wake: ctrl
-	$(SIGNOFF) sim signoff/kalstart.toml wake --corner tt
+# the whole circuit with its logic at the typical corner, and the plot in doc/
+wake: setup ctrl
+	$(SIGNOFF) sim signoff/kalstart.toml wake --corner tt --samples 0
 	$(PYTHON) benches/plot_wake.py $(WAKE_RUN)/wake_wave.txt doc/wake_tt.png
 
 clean:
