@@ -22,6 +22,7 @@ module kalstart_ctrl (
     logic [2:0] index;
     logic       gate;
     logic       gclk;
+    logic       decide;
 
     // bias_ok synchroniser
     always_ff @(posedge clk or negedge en)
@@ -51,7 +52,7 @@ module kalstart_ctrl (
             count    <= '0;
             index    <= 3'd5;
             cal      <= 1'b1;
-            strobe   <= 1'b0;
+            decide   <= 1'b0;
             ss_rst   <= 1'b0;
             cal_done <= 1'b0;
             trim     <= 6'b100000;
@@ -64,8 +65,8 @@ module kalstart_ctrl (
                 end
 
                 SEARCH: begin
-                    strobe <= !strobe;
-                    if (strobe) begin
+                    decide <= !decide;
+                    if (decide) begin
                         trim[index] <= cmp;
                         if (index == 3'd0) begin
                             state  <= DONE;
@@ -87,5 +88,13 @@ module kalstart_ctrl (
                 default: ;
             endcase
         end
+
+    // The strobe rises half a clock into the decision clock, so N2 has 750 ns to settle on
+    // each trial, and falls half a clock after the decision has been taken.
+    always_ff @(negedge gclk or negedge rst_n)
+        if (!rst_n)
+            strobe <= 1'b0;
+        else
+            strobe <= decide;
 
 endmodule

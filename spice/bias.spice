@@ -67,9 +67,10 @@ xsuoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsukick pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vcn rises as soon as pg is pulled, so ng is charged directly past its operating point before kick falls
-xngkick ng kickb vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=20.58
+* vcn rises as soon as pg is pulled, so ng is charged directly; 3/0.5 brings the master within
+* 2% of its value 5 us after en at the corners without carrying it far past
+xngkick ng kickb vin vin sky130_fd_pr__pfet_01v8 w=3 l=0.5
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * current check
 * master copy into 800 kohm crosses vref at half the nominal current
