@@ -49,13 +49,42 @@ Blocks
      - Two 150 kohm res_high_po halves in a common-centroid string; 110 pF MOS capacitor with
        1.5 ohm in series, which damps the bond wire.
 
+Calibration sequence
+--------------------
+
+The logic holds everything in reset while EN is low or bias_ok, synchronised through two flops,
+is low. The counts below start at the clock edge on which the synchronised bias_ok rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - State
+     - Clocks
+     - Action
+   * - settle
+     - 0 to 6
+     - cal high, the gate held at VIN, the amplifier's bias and trim settling
+   * - search
+     - 6 to 18
+     - two clocks a bit, MSB first; the trial bit is set on the first edge, and the strobe
+       rises half a clock into the second clock, so N2 has 750 ns before the comparator decides
+   * - done
+     - 18 to 19
+     - ss_rst high for one clock, trim frozen
+   * - ramp
+     - from 19
+     - cal low, CAL_DONE high, the logic's clock gated off
+
+The search keeps a bit when the comparator finds N2 above VREF, because a higher code lowers N2.
+
 Loop and compensation
 ---------------------
 
 The 1 uF output capacitor integrates the pass device's current at every load, so a loop that
 crosses unity near 1 MHz at 20 mA needs a gain from fb to the gate that stays flat up to a few
 megahertz. That gain comes from FF3, a transconductor from fb straight into N2, whose load is a
-500 kohm resistor to VIN. N2 has about 0.2 pF, so FF3 gives a flat gain of about 60 up to 2 MHz,
+400 kohm resistor to VIN. N2 has about 0.3 pF, so FF3 gives a flat gain of about 50 up to 1.5 MHz,
 and the loop crosses at about 650 kHz at 20 mA and 6 kHz at 0.1 mA.
 
 The main path provides the DC gain. The first stage's load currents reach N1 divided by 9, and

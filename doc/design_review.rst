@@ -47,8 +47,9 @@ Findings on the plan
      - bias_ok (master current above half and VIN above 1.5 V) holds the logic in reset through
        a two-flop synchroniser, and settle counts from there.
      - wake: ``code_diff`` against the DC search's code for the same sample, row
-       ``trim_agreement``. The logic bench case and the wake during a VIN ramp with EN high are
-       not built; the logic's bench is on the pending list.
+       ``trim_agreement``; 1 at tt, 0 at fast_hot and 2 at slow_cold, which is open. The logic
+       bench case and the wake during a VIN ramp with EN high are not built; the logic's bench
+       is on the pending list.
    * - 5
      - A single-finger replica puts the trip outside 30 to 50 mA.
      - serious
@@ -60,8 +61,12 @@ Findings on the plan
      - FF3 saturates during the soft-start ramp and the output rises at the current limit.
      - serious
      - FF3, and FF1 with FF2, follow the lower of ref and ss, like the main pair.
-     - wake prints ``peak_pass_mA`` during the ramp, compared in the README with the trip of
-       the same corner.
+     - wake prints ``peak_pass_mA`` during the ramp, compared here with the limit bench's trip
+       at the same corner, both from the CI sign-off run. The case is open: the peak is 39.1 mA
+       at tt (trip 34.3 mA), 25.5 mA at slow_cold (trip 32.8 mA) and 80.6 mA at fast_hot (trip
+       37.5 mA), all above 0.7 of the trip. The peak comes when the driver is enabled at the end
+       of calibration, before the ramp, because N2 still sits near VREF and the follower takes
+       the gate down at once.
    * - 7
      - The PSRR estimate used half the pass device's gm.
      - serious

@@ -85,7 +85,8 @@ The trim code at slow_cold was 11 codes below the DC search's
    (4 pF) reached the load diodes through 0.42 um switches, so they lagged each trial by several
    hundred nanoseconds; the switches are now 8 um transmission gates. Trials within two codes of
    the balance still need more than one clock at ss and -20 C, because the code's current of 30 nA
-   must move n1 over about 0.6 V; that case stays open.
+   must move n1 over about 0.6 V. The strobe now rises half a clock into each decision clock,
+   which gives 750 ns, and the code stayed two above the DC search's; that case stays open.
 
 The first ringing measure read the recovery
    Peak-to-peak VOUT over the last 10 us after the second step read 1.02 mV at ff and 85 C,

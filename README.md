@@ -30,7 +30,37 @@ The blocks, the loop and where the design departs from its plan are described in
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no layout is drawn yet), from the CI sign-off run of this
+commit (`signoff run signoff/kalstart.toml`), and is the worst over the corners tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low),
+over the temperatures and loads that a row names, and over eight mismatch samples at tt where
+the row asks for them.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1197.5 mV | tt | met |
+| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1190.8 mV | slow_cold | met |
+| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V | at most 15 mV | 19.2 mV | tt, mismatch sample 3 | missed |
+| enable to output within 1% | at most 120 us | 117.1 us | slow_cold | met |
+| load-step undershoot, 0.1 to 20 mA | at most 30 mV | 19.5 mV | slow_cold | met |
+| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 7.7 mV | fast_hot | met |
+| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 38.2 deg | slow_cold, 20 mA | missed |
+| PSRR at 100 kHz and 20 mA | at least 30 dB | 36.2 dB | slow_cold | met |
+| dropout at 20 mA, -20 and 85 C | at most 200 mV | 159.7 mV | fast_hot, -20 C | met |
+| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 30.4 mA | tt, 85 C, sample 2 | met |
+| quiescent current | at most 120 uA | 96.7 uA | tt | met |
+| limit loop phase margin | at least 45 deg | 58.2 deg | fast_hot | met |
+| bias start-up during a 1 ms ramp | at least 0.1 uA | 1.47 uA | slow_cold | met |
+| shutdown current at 85 C (stretch) | at most 200 nA | 1140 nA | fast_hot | missed |
+| line regulation at 20 mA (stretch) | at most 2 mV/V | 5.9 mV/V | fast_hot | missed |
+
+The behavioural model's agreement and the logic's bench, reset test and flow are not built, so
+their rows are not measured. The project adds rows of its own for the design review: the logic's
+trim code against a DC search of the same sample (at most 1 code; 2 at slow_cold, missed), a warm
+re-enable's code (0), the wake-up's time points (at most 120,000; 30,066), a second load step
+20 us after the release (13.3 mV), ringing after the load steps (at most 1 mV), the current 50 us
+after a 5 ohm short (47.2 mA), and bias_ok at VIN 1.39 V during the dropout sweep (high). Every
+miss stands in `signoff/pending` with its figure, and the failure notes record what was tried.
 
 ## Commands
 
@@ -54,7 +84,9 @@ sign-off command `signoff`, which this project does not contain and which must b
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-CI_TIME
+One run of `.ci/run` on this machine's 8 cores took 11.5 minutes of wall time and 85 CPU
+minutes (CI sign-off run of the previous commit, whose circuits and benches are those of this
+one). One wake-up run takes about 2.7 CPU minutes and 30,000 time points.
 
 ## Files
 
