@@ -58,7 +58,7 @@ The behavioural model's agreement and the logic's bench, reset test and flow are
 their rows are not measured. The project adds rows of its own for the design review: the logic's
 trim code against a DC search of the same sample (at most 1 code; 2 at slow_cold, missed), a warm
 re-enable's code (0), the wake-up's time points (at most 120,000; 30,066), a second load step
-20 us after the release (13.3 mV), ringing after the load steps (at most 1 mV), the current 50 us
+20 us after the release (13.3 mV), ringing after the load steps (at most 1 mV; below 0.001 mV), the current 50 us
 after a 5 ohm short (47.2 mA), and bias_ok at VIN 1.39 V during the dropout sweep (high). Every
 miss stands in `signoff/pending` with its figure, and the failure notes record what was tried.
 
@@ -84,9 +84,9 @@ sign-off command `signoff`, which this project does not contain and which must b
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on this machine's 8 cores took 11.5 minutes of wall time and 85 CPU
-minutes (CI sign-off run of the previous commit, whose circuits and benches are those of this
-one). One wake-up run takes about 2.7 CPU minutes and 30,000 time points.
+One run of `.ci/run` on this machine's 8 cores took 10.7 minutes of wall time and 75 CPU minutes
+(74 user, 1 system), and its sign-off run ends with `SIGNOFF OPEN`. One wake-up run takes about
+2.7 CPU minutes and 30,000 time points.
 
 ## Files
 
