@@ -2,7 +2,10 @@ Design
 ======
 
 kalstart regulates 1.2 V from a 1.62 to 1.98 V supply with a PMOS pass device driven by a
-two-stage error amplifier through a source follower. The divider halves VOUT, so the loop holds
+two-stage error amplifier through a source follower. Every figure on this page comes from the
+schematic. Loop figures are those of the loop bench in the CI sign-off run reported in the
+README; block figures come from the block benches in benches/ and from DC sweeps of the single
+device, run while designing. The divider halves VOUT, so the loop holds
 fb at the 0.6 V reference. Every enable starts with a search of the amplifier's offset trim, then
 a soft-start ramp brings VOUT up, and the clock stops.
 
@@ -85,7 +88,7 @@ The 1 uF output capacitor integrates the pass device's current at every load, so
 crosses unity near 1 MHz at 20 mA needs a gain from fb to the gate that stays flat up to a few
 megahertz. That gain comes from FF3, a transconductor from fb straight into N2, whose load is a
 400 kohm resistor to VIN. N2 has about 0.3 pF, so FF3 gives a flat gain of about 50 up to 1.5 MHz,
-and the loop crosses at about 650 kHz at 20 mA and 6 kHz at 0.1 mA.
+and the loop crosses at 725 kHz at 20 mA and 6.7 kHz at 0.1 mA at tt.
 
 The main path provides the DC gain. The first stage's load currents reach N1 divided by 9, and
 C_M (10 pF) from VOUT to N1 makes N1 an integrator, whose output is a degenerated second stage
@@ -100,10 +103,10 @@ Differences from the plan
 -------------------------
 
 * The loop does not cross at 1.5 to 2 MHz at 20 mA. At the quiescent current of the budget the
-  flat gain is limited by the GBW available at N2, and 650 kHz with 55 degrees of margin meets the
-  load-step and PSRR rows.
+  flat gain is limited by the GBW available at N2, and 725 kHz with 68 degrees of margin at tt
+  meets the load-step and PSRR rows.
 * The main path is divided by 9 into N1, and the last part of the soft-start's settling is set by
-  the integrator. At the typical corner VOUT is within 1% about 110 us after EN.
+  the integrator. At the typical corner VOUT is within 1% 105 us after EN.
 * The pass device is 6.4 mm at l = 0.18 um rather than 2 to 3 mm at 0.15 um, because the
   follower cannot take the gate below about 0.5 V at ss and -20 C and the shorter device leaks
   more than the 0.1 mA minimum load at ff and 85 C.

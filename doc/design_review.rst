@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work began, and a second set of cases was worked through
 the plan and the specification later. Each finding is listed with its failing case, its
-severity, the fix that the design carries and the bench or run that covers it. A figure named
-below comes from the schematic; the run that produced it is given in the results of the README.
+severity, the fix that the design carries and the bench or run that covers it. Every figure
+below comes from the schematic, from the CI sign-off run reported in the README, except the
+bias_ok thresholds, which come from the bias block's own bench run at the three corners while
+designing.
 
 Findings on the plan
 --------------------

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives what was seen, its cause, and the change that cured it. Figures come from
-schematic simulations at the corner named.
+schematic simulations made while designing, one bench at one corner with ``signoff sim`` or a
+block deck, at the corner named; they are not sign-off figures.
 
 Loop and gate drive
 -------------------
