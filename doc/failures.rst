@@ -27,8 +27,9 @@ The pass gate could not turn the pass device off at ff and 85 C
 
 Phase margin of 40 degrees at 0.1 mA, ff and 85 C
    The integrator path through n1 and C_M stayed stronger than the ff3 path up to the light-load
-   crossover. The load currents now reach n1 divided by 32, and R2 grew from 300 kohm to
-   500 kohm, which raises the ff3 gain. The margin at that point went to 54 degrees.
+   crossover. The load currents were then divided by 32 on their way to n1, and R2 grew from
+   300 kohm to 500 kohm, which raises the ff3 gain. The margin at that point went to 54 degrees.
+   Both values changed again later (below).
 
 VOUT rose at 12 mV/us when the gate driver was enabled
    The slew of VOUT is the current available at n1 over C_M, because C_M ties n1 to VOUT. With
