@@ -1,4 +1,5 @@
-"""Wake-up bench: the dc trim search and the co-simulated wake-up of one corner and sample.
+"""Benches with the logic: the dc trim search, then one co-simulated deck (wake.sp unless named),
+for one corner and sample.
 
 Both decks run from the corner's header and the cells that sign-off supplies, so the two
 trim codes come from the same devices and the same mismatch draw.
@@ -6,6 +7,7 @@ trim codes come from the same devices and the same mismatch draw.
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +17,12 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"(?mi)^\s*error|is not available|no such vector|timestep too small|aborted|invalid")
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", re.I)
+REQUIRED = {
+    "wake.sp": ("vout_mv", "vout_error_mv", "settle_mv", "t_ready_us", "peak_supply_ma", "trim_code",
+                "rewake_code", "rewake_error_mv", "rewake_time_us"),
+    "modes.sp": ("mode_error_mv", "mode_time_us", "mode_settle_mv", "overload_overshoot_mv", "powerup_fast_code",
+                 "powerup_slow_code"),
+}
 
 
 def inline(path, vvp, seen=()):
@@ -56,6 +64,11 @@ def figures(text):
     return found
 
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def simulate(folder, name, text):
     path = Path(folder, name)
     path.write_text(text)
@@ -66,7 +79,8 @@ def simulate(folder, name, text):
     return figures(done.stdout)
 
 
-def main():
+def main(argv=("wake.py",)):
+    name = argv[1] if len(argv) > 1 else "wake.sp"
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -80,21 +94,33 @@ def main():
     link.symlink_to(built)
 
     search = simulate(folder, "trim_search.sp", deck("trim.sp", header, netlist, "./kalstart_ctrl.vvp"))
-    wake = simulate(folder, "wake_run.sp", deck("wake.sp", header, netlist, "./kalstart_ctrl.vvp"))
+    before = cpu_seconds()
+    run = simulate(folder, Path(name).stem + "_run.sp", deck(name, header, netlist, "./kalstart_ctrl.vvp"))
+    spent = cpu_seconds() - before
     for key in ("dc_code", "raw_offset_mv"):
         if key not in search:
             raise SystemExit(f"the trim search printed no {key}")
-    for key in ("vout_mv", "vout_error_mv", "t_ready_us", "trim_code", "rewake_code"):
-        if key not in wake:
-            raise SystemExit(f"the wake-up printed no {key}")
+    codes = {key: value for key, value in run.items() if key.endswith("_code")}
+    if not codes:
+        raise SystemExit(f"{name} printed no trim code")
+    for key in REQUIRED.get(name, ()):
+        if key not in run:
+            raise SystemExit(f"{name} printed no {key}")
 
-    for key, value in wake.items():
+    for key, value in run.items():
         print(f"{key} = {value:.6g}")
     print(f"dc_code = {search['dc_code']:.0f}")
     print(f"raw_offset_mV = {search['raw_offset_mv']:.4g}")
-    print(f"code_diff = {abs(wake['trim_code'] - search['dc_code']):.0f}")
-    print(f"rewake_diff = {abs(wake['trim_code'] - wake['rewake_code']):.0f}")
+    for key, value in codes.items():
+        if key == "trim_code":
+            print(f"code_diff = {abs(value - search['dc_code']):.0f}")
+        elif key == "rewake_code":
+            print(f"rewake_diff = {abs(run['trim_code'] - value):.0f}")
+        else:
+            print(f"{key[:-5]}_code_diff = {abs(value - search['dc_code']):.0f}")
+    print(f"code_from_edge = {min(min(value, 63 - value) for value in codes.values()):.0f}")
+    print(f"cpu_s = {spent:.1f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -6,63 +6,110 @@
 .include ctrl_cosim.spice
 .include ../spice/kalstart_core.spice
 
-* supply steps
-vsupply vsup 0 pwl(0 {vdd} 160u {vdd} 162u 1.62 176u 1.62 178u 1.98 192u 1.98 194u {vdd}
-+ 215u {vdd} 217u 1.62 231u 1.62 233u 1.98 247u 1.98 249u {vdd})
+* supply steps, each held 80 us before it is read
+vsupply vsup 0 pwl(0 {vdd} 300u {vdd} 302u 1.62 380u 1.62 382u 1.98 460u 1.98 462u {vdd}
++ 540u {vdd} 542u 1.62 620u 1.62 622u 1.98 700u 1.98 702u {vdd})
 vrefsrc vrefs 0 0.6
-vclk clks 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+
+* clock bursts from each en edge
+* The logic stops its own clock in IDLE, so the source runs only from each rise of en
+* until the soft-start is released. Every edge of a running source costs about a dozen time points.
+vclk1 clkm 0 pulse(0 {vdd} 0 2n 2n 248n 500n 80)
+vclk2 clks clkm pulse(0 {vdd} 785u 2n 2n 248n 500n 100)
 rclk clks clk 50
 
-* en at 10 us, and low for 10 us from 252 us with the output still charged
-venable ens 0 pwl(0 0 10u 0 10.002u {vdd} 252u {vdd} 252.002u 0 262u 0 262.002u {vdd})
+* en at 10 us, and low for 10 us from 780 us with the output charged
+venable ens 0 pwl(0 0 10u 0 10.002u {vdd} 780u {vdd} 780.002u 0 790u 0 790.002u {vdd})
 ren ens en 1k
 
 xlogic clk en bias_ok cmp cal strobe ss_rst cal_done d5 d4 d3 d2 d1 d0 vin 0 kalstart_ctrl_cosim
 xdut vin 0 vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp kalstart_core
 
-* 0.1 ma, and 20 ma from 196 us to 250 us
+* 0.1 ma, and 20 ma from 462 us to 700 us
 rload vout 0 12k
-iload vout 0 pwl(0 0 196u 0 197u 19.9m 250u 19.9m 251u 0)
+iload vout 0 pwl(0 0 462u 0 463u 19.9m 700u 19.9m 701u 0)
 
 .control
-tran 20n 290u
-meas tran vout_settled find v(vout) at=159u
-let vout_mV = 1000 * vout_settled
-meas tran v_lowvin find v(vout) at=175u
-meas tran v_highvin find v(vout) at=191u
-meas tran v_load find v(vout) at=214u
-meas tran v_load_lowvin find v(vout) at=230u
-meas tran v_load_highvin find v(vout) at=246u
-let worst = abs(vout_settled - 1.2)
-foreach point v_lowvin v_highvin v_load v_load_lowvin v_load_highvin
-  if abs($point - 1.2) > worst
-    let worst = abs($point - 1.2)
+save v(vout) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(lbond)
++ v(xdut.gate) v(xdut.xcore.ss)
+tran 20n 950u 0 0.2u
+
+* settled values, read at the end of each hold
+let worst = 0
+let settle = 0
+let bias_low = 10
+foreach read 300e-6 380e-6 460e-6 540e-6 620e-6 700e-6 950e-6
+  meas tran late find v(vout) at=$read
+  let before = $read - 10e-6
+  meas tran early find v(vout) at=$&before
+  meas tran ok find v(bias_ok) at=$read
+  if $read < 301e-6
+    let vout_settled = late
+  end
+  if $read < 780e-6
+    if abs(late - 1.2) > worst
+      let worst = abs(late - 1.2)
+    end
+  end
+  if abs(late - early) > settle
+    let settle = abs(late - early)
+  end
+  if ok < bias_low
+    let bias_low = ok
   end
 end
+let vout_mV = 1000 * vout_settled
 let vout_error_mV = 1000 * worst
+let settle_mV = 1000 * settle
+let bias_ok_V = bias_low
 
-* the ready time is the last entry into the 1% band around the settled value
+* ready is the last entry into the 1% band around the settled value, from en
 let band_low = 0.99 * vout_settled
 let band_high = 1.01 * vout_settled
-meas tran t_enter when v(vout)=band_low rise=last from=10u to=159u
-let t_ready_us = 1e6 * (t_enter - 10u)
-meas tran v_peak max v(vout) from=10u to=159u
+meas tran t_enter when v(vout)=band_low rise=last from=10u to=300u
+let t_ready = t_enter
+meas tran v_peak max v(vout) from=10u to=300u
 if v_peak > band_high
-  meas tran t_over when v(vout)=band_high fall=last from=10u to=159u
-  if t_over > t_enter
-    let t_ready_us = 1e6 * (t_over - 10u)
+  meas tran t_over when v(vout)=band_high fall=last from=10u to=300u
+  if t_over > t_ready
+    let t_ready = t_over
   end
 end
-meas tran peak_current max i(lbond) from=30u to=120u
-let peak_pass_mA = 1000 * peak_current
+let t_ready_us = 1e6 * (t_ready - 10e-6)
+meas tran peak_current max i(lbond) from=10u to=$&t_ready
+let peak_supply_mA = 1000 * peak_current
 
-* trim codes of the first wake-up and of the warm re-enable
+* warm re-enable
+* the band is around the late value, and a run that never leaves it reads 0
+meas tran rewake_late find v(vout) at=950u
+let rewake_error_mV = 1000 * abs(rewake_late - 1.2)
+meas tran rewake_high max v(vout) from=790u to=950u
+meas tran rewake_low min v(vout) from=790u to=950u
+let rewake_peak_mV = 1000 * (rewake_high - 1.2)
+if 1.2 - rewake_low > rewake_high - 1.2
+  let rewake_peak_mV = 1000 * (1.2 - rewake_low)
+end
+let rewake_band_high = 1.01 * rewake_late
+let rewake_band_low = 0.99 * rewake_late
+let rewake_time_us = 0
+if rewake_high > rewake_band_high
+  meas tran t_back when v(vout)=rewake_band_high fall=last from=790u to=950u
+  let rewake_time_us = 1e6 * (t_back - 790e-6)
+end
+if rewake_low < rewake_band_low
+  meas tran t_up when v(vout)=rewake_band_low rise=last from=790u to=950u
+  if 1e6 * (t_up - 790e-6) > rewake_time_us
+    let rewake_time_us = 1e6 * (t_up - 790e-6)
+  end
+end
+
+* trim codes of the first wake-up and of the warm re-enable, and the latch
 let trim_code = 0
 let rewake_code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
-  meas tran first find v(d$bit) at=159u
-  meas tran second find v(d$bit) at=288u
+  meas tran first find v(d$bit) at=770u
+  meas tran second find v(d$bit) at=948u
   if first > 0.8
     let trim_code = trim_code + weight
   end
@@ -71,9 +118,12 @@ foreach bit 5 4 3 2 1 0
   end
   let weight = weight / 2
 end
-meas tran done_V find v(cal_done) at=288u
+meas tran done_V find v(cal_done) at=948u
+meas tran cmp_V find v(cmp) at=948u
 let time_points = length(time)
-print vout_mV vout_error_mV t_ready_us peak_pass_mA trim_code rewake_code done_V time_points
+print vout_mV vout_error_mV settle_mV bias_ok_V t_ready_us peak_supply_mA
+print rewake_error_mV rewake_peak_mV rewake_time_us trim_code rewake_code done_V cmp_V time_points
+rusage all
 wrdata wake_wave.txt v(vout) v(xdut.gate) v(xdut.xcore.ss) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

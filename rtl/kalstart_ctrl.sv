@@ -12,7 +12,10 @@ module kalstart_ctrl (
     output logic [5:0] trim
 );
 
-    typedef enum logic [1:0] {SETTLE, SEARCH, DONE, IDLE} state_t;
+    typedef enum logic [2:0] {SETTLE, SEARCH, DONE, RELEASE, IDLE} state_t;
+
+    localparam logic [2:0] SETTLE_CLOCKS  = 3'd6;
+    localparam logic [2:0] RELEASE_CLOCKS = 3'd2;
 
     state_t     state;
     logic [1:0] sync;
@@ -20,9 +23,10 @@ module kalstart_ctrl (
     logic       rst_n;
     logic [2:0] count;
     logic [2:0] index;
+    logic       decide;
+    logic       valid;
     logic       gate;
     logic       gclk;
-    logic       decide;
 
     // bias_ok synchroniser
     always_ff @(posedge clk or negedge en)
@@ -31,7 +35,7 @@ module kalstart_ctrl (
         else
             sync <= {sync[0], bias_ok};
 
-    // The reset is released only by the ready flop, because sync is held at
+    // The sequencer's reset is released only by the ready flop, because sync is held at
     // zero while en is low, so the gated reset cannot glitch.
     assign ready = sync[1];
     assign rst_n = en & ready;
@@ -43,50 +47,80 @@ module kalstart_ctrl (
 
     assign gclk = clk & gate;
 
-    // sequencer and sar register
-    // Every output comes straight from a flop to keep strobe, the comparator
-    // clock, free of decode glitches.
+    // sequencer
+    // A loss of bias_ok returns to SETTLE with the amplifier held and the soft-start at
+    // the output. A code found since en rose is kept through it, so the restart skips the
+    // search that the supply, still recovering, would spoil.
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
             state    <= SETTLE;
             count    <= '0;
             index    <= 3'd5;
-            cal      <= 1'b1;
             decide   <= 1'b0;
-            ss_rst   <= 1'b0;
+            cal      <= 1'b1;
+            ss_rst   <= 1'b1;
             cal_done <= 1'b0;
-            trim     <= 6'b100000;
         end else begin
             case (state)
                 SETTLE: begin
                     count <= count + 3'd1;
-                    if (count == 3'd5)
-                        state <= SEARCH;
+                    if (count == SETTLE_CLOCKS - 3'd1) begin
+                        if (valid)
+                            state <= DONE;
+                        else
+                            state <= SEARCH;
+                    end
                 end
 
                 SEARCH: begin
                     decide <= !decide;
                     if (decide) begin
-                        trim[index] <= cmp;
-                        if (index == 3'd0) begin
-                            state  <= DONE;
-                            ss_rst <= 1'b1;
-                        end else begin
-                            trim[index - 3'd1] <= 1'b1;
+                        if (index == 3'd0)
+                            state <= DONE;
+                        else
                             index <= index - 3'd1;
-                        end
                     end
                 end
 
+                // The amplifier takes n2 for RELEASE_CLOCKS before the soft-start and the
+                // gate driver are released, so the follower never meets n2 at its
+                // calibration level.
                 DONE: begin
-                    state    <= IDLE;
-                    cal      <= 1'b0;
-                    ss_rst   <= 1'b0;
-                    cal_done <= 1'b1;
+                    cal   <= 1'b0;
+                    count <= '0;
+                    state <= RELEASE;
+                end
+
+                RELEASE: begin
+                    count <= count + 3'd1;
+                    if (count == RELEASE_CLOCKS - 3'd1) begin
+                        ss_rst   <= 1'b0;
+                        cal_done <= 1'b1;
+                        state    <= IDLE;
+                    end
                 end
 
                 default: ;
             endcase
+        end
+
+    // sar register
+    // Cleared by en alone. A search cut short by a loss of bias_ok starts again from the
+    // middle code.
+    always_ff @(posedge gclk or negedge en)
+        if (!en) begin
+            trim  <= 6'b100000;
+            valid <= 1'b0;
+        end else if (rst_n) begin
+            if (state == SETTLE && count == SETTLE_CLOCKS - 3'd1 && !valid)
+                trim <= 6'b100000;
+            if (state == SEARCH && decide) begin
+                trim[index] <= cmp;
+                if (index == 3'd0)
+                    valid <= 1'b1;
+                else
+                    trim[index - 3'd1] <= 1'b1;
+            end
         end
 
     // The strobe rises half a clock into the decision clock, so N2 has 750 ns to settle on

@@ -1,6 +1,6 @@
 * kalstart current limiter with soft-start
 
-.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en
+.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb
 
 * enable
 xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -105,23 +105,78 @@ xsfol spmir sgate sres vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrss sres vss vss sky130_fd_pr__res_high_po_0p35 l=594
 * 20:1 down to 50 nA, stacked pairs so the ratio holds with the vsd of the ss ramp
-xspdio spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ m=20
-xspdio2 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ m=20
-xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspout2 ss spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twenty repeated diode units, so each carries its own mismatch
+xspdio1 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio2 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio3 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio4 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio5 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio6 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio7 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio8 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio9 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio10 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio11 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio12 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio13 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio14 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio15 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio16 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio17 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio18 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio19 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio20 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas1 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas2 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas3 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas4 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas5 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas6 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas7 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas8 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas9 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas10 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas11 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas12 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas13 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas14 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas15 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas16 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas17 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas18 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas19 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas20 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspout2 ss spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * soft-start capacitor
-* 5 pF, 50 nA gives 10 mV/us
-xcss ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xssrst ss ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xssoff ss enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 pF as four 25 um units, 50 nA gives 10 mV/us
+xcss1 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcss2 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcss3 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcss4 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* start from the output
+* ss_rst ties ss to the divider tap, so the ramp starts from the present output and
+* a start into a charged output adds no charge; it stays high while en is low
+xhinvp holdb ss_rst vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhinvn holdb ss_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdn ss ss_rst fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp ss holdb fb vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follow the output in a limit
+* lim sits near 0.7 V in a limit and at vin otherwise; the long pull-down puts the
+* detector's threshold near vin - 0.6 V at every corner
+xlfp limited lim vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlfn limited lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlbp limitedb limited vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlbn limitedb limited vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ss follows the tap through 300 kohm while the limiter holds the gate. The 50 nA of the
+* ramp leaves ss 15 mV above the tap (r_ss/2 over the 20:1 mirror), so the amplifier still
+* asks for current and the limit sets the dc point, and the 1.5 us lag makes the amplifier
+* give the gate back as the output recovers. The ramp then restarts from the output.
+xlimn ss limited sfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimp ss limitedb sfol vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrfol sfol fb vss sky130_fd_pr__res_high_po_0p35 l=297
 
 .ends current_limiter

@@ -43,39 +43,63 @@ def test_missing_include_fails(tmp_path):
         wake.deck(tmp_path / "broken.sp", "", "", "x")
 
 
-def test_code_difference_both_orders(tmp_path, monkeypatch, capsys):
-    for first, second in ((27, 25), (25, 27)):
-        outputs = iter([{"dc_code": second, "raw_offset_mv": 3.0},
-                        {"vout_mv": 1200.0, "vout_error_mv": 2.0, "t_ready_us": 90.0,
-                         "trim_code": first, "rewake_code": first}])
-        monkeypatch.setattr(wake, "simulate", lambda folder, name, text: next(outputs))
-        monkeypatch.setattr(wake, "deck", lambda *arguments: "")
-        built = tmp_path / "build" / "ctrl"
-        built.mkdir(parents=True, exist_ok=True)
-        (built / "kalstart_ctrl.vvp").write_text("")
-        monkeypatch.setattr(wake, "BENCHES", tmp_path / "benches")
-        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-        monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "wake_outer.sp"))
-        monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "wake_outer.sp"))
-        wake.main()
-        printed = wake.figures(capsys.readouterr().out)
-        assert printed["code_diff"] == 2
-        assert printed["rewake_diff"] == 0
+WAKE = {"vout_mv": 1200.0, "vout_error_mv": 2.0, "settle_mv": 0.1, "t_ready_us": 90.0, "peak_supply_ma": 15.0,
+        "rewake_error_mv": 1.0, "rewake_time_us": 0.0}
 
 
-def test_missing_figure_fails(tmp_path, monkeypatch):
-    outputs = iter([{"dc_code": 20, "raw_offset_mv": 1.0}, {"vout_mv": 1200.0}])
+def run_main(tmp_path, monkeypatch, capsys, outputs, *argv):
+    outputs = iter(outputs)
     monkeypatch.setattr(wake, "simulate", lambda folder, name, text: next(outputs))
     monkeypatch.setattr(wake, "deck", lambda *arguments: "")
     built = tmp_path / "build" / "ctrl"
-    built.mkdir(parents=True)
+    built.mkdir(parents=True, exist_ok=True)
     (built / "kalstart_ctrl.vvp").write_text("")
     monkeypatch.setattr(wake, "BENCHES", tmp_path / "benches")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "wake_outer.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "wake_outer.sp"))
+    wake.main(("wake.py", *argv))
+    return wake.figures(capsys.readouterr().out)
+
+
+def test_code_difference_both_orders(tmp_path, monkeypatch, capsys):
+    for first, second in ((27, 25), (25, 27)):
+        outputs = [{"dc_code": second, "raw_offset_mv": 3.0}, {**WAKE, "trim_code": first, "rewake_code": first}]
+        printed = run_main(tmp_path, monkeypatch, capsys, outputs)
+        assert printed["code_diff"] == 2
+        assert printed["rewake_diff"] == 0
+        assert printed["code_from_edge"] == first
+
+
+def test_code_from_edge_takes_the_code_nearest_a_rail(tmp_path, monkeypatch, capsys):
+    for first, second, edge in ((62, 30, 1), (30, 62, 1), (3, 33, 3), (33, 60, 3)):
+        outputs = [{"dc_code": 30, "raw_offset_mv": 3.0}, {**WAKE, "trim_code": first, "rewake_code": second}]
+        printed = run_main(tmp_path, monkeypatch, capsys, outputs)
+        assert printed["code_from_edge"] == edge
+        assert printed["rewake_diff"] == abs(first - second)
+
+
+def test_mode_codes_against_the_dc_search(tmp_path, monkeypatch, capsys):
+    modes = {"mode_error_mv": 3.0, "mode_time_us": 80.0, "mode_settle_mv": 0.2, "overload_overshoot_mv": 12.0,
+             "powerup_fast_code": 33, "powerup_slow_code": 26}
+    outputs = [{"dc_code": 29, "raw_offset_mv": 1.0}, modes]
+    printed = run_main(tmp_path, monkeypatch, capsys, outputs, "modes.sp")
+    assert printed["powerup_fast_code_diff"] == 4
+    assert printed["powerup_slow_code_diff"] == 3
+    assert printed["code_from_edge"] == 26
+    assert "code_diff" not in printed
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch, capsys):
+    outputs = [{"dc_code": 20, "raw_offset_mv": 1.0}, {"vout_mv": 1200.0, "trim_code": 20, "rewake_code": 20}]
     with pytest.raises(SystemExit, match="no vout_error_mv"):
-        wake.main()
+        run_main(tmp_path, monkeypatch, capsys, outputs)
+
+
+def test_run_without_a_code_fails(tmp_path, monkeypatch, capsys):
+    outputs = [{"dc_code": 20, "raw_offset_mv": 1.0}, dict(WAKE)]
+    with pytest.raises(SystemExit, match="no trim code"):
+        run_main(tmp_path, monkeypatch, capsys, outputs)
 
 
 def test_simulation_error_fails(tmp_path):

@@ -1,0 +1,132 @@
+* kalstart mode changes with the calibration logic in icarus: power-up with en high on a 10 us
+* ramp, a re-enable on the soft-start ramp, a brownout, an overload release, power-up on a 100 us ramp
+
+.param vdd=1.8
+.include board.spice
+.include ctrl_cosim.spice
+.include ../spice/kalstart_core.spice
+
+* supply
+* up in 10 us, down to 1.2 V and back at 20 ma, off, then up in 100 us
+vsupply vsup 0 pwl(0 0 10u {vdd} 540u {vdd} 600u 1.2 610u 1.2 670u {vdd}
++ 1000u {vdd} 1002u 0 1022u 0 1122u {vdd})
+vrefsrc vrefs 0 0.6
+
+* en tied to vin through 1 kohm while the supply ramps, and low from 200 us to 260 us
+* and from 325 us to 330 us, which is 65 us into the soft-start ramp
+venable ens 0 pwl(0 0 10u {vdd} 200u {vdd} 200.002u 0 260u 0 260.002u {vdd} 325u {vdd}
++ 325.002u 0 330u 0 330.002u {vdd} 1000u {vdd} 1002u 0 1022u 0 1122u {vdd})
+ren ens en 1k
+
+* clock bursts
+* The logic stops its own clock in IDLE, so the source runs only from each rise of en
+* until the soft-start is released, and through the brownout, where bias_ok falls and rises. Every edge of a running source costs about a dozen time points.
+vclk1 clk1 0 pulse(0 {vdd} 0 2n 2n 248n 500n 80)
+vclk2 clk2 clk1 pulse(0 {vdd} 258u 2n 2n 248n 500n 188)
+vclk3 clk3 clk2 pulse(0 {vdd} 575u 2n 2n 248n 500n 250)
+vclk4 clks clk3 pulse(0 {vdd} 1080u 2n 2n 248n 500n 120)
+rclk clks clk 50
+
+xlogic clk en bias_ok cmp cal strobe ss_rst cal_done d5 d4 d3 d2 d1 d0 vin 0 kalstart_ctrl_cosim
+xdut vin 0 vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp kalstart_core
+
+* load
+* 0.1 ma, 10 ohm to empty the output while en is low, 20 ma through the brownout,
+* 60 ma for 20 us, then 0.1 ma in 100 ns
+rload vout 0 12k
+vgload gload 0 pwl(0 0 200u 0 200.1u 0.1 250u 0.1 250.1u 0 480u 0 480.1u 16.6m
++ 850u 16.6m 850.1u 50m 870u 50m 870.1u 0)
+bload vout 0 i = v(vout) * v(gload)
+
+.control
+save v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 20n 1275u 0 0.2u
+
+* each event, from its start to the end of its hold
+compose starts values 10e-6 330e-6 670e-6 870.1e-6 1122e-6
+compose reads values 195e-6 480e-6 850e-6 1000e-6 1270e-6
+let k = 0
+let worst_error = 0
+let worst_time = 0
+let settle = 0
+let bias_low = 10
+let done_low = 10
+foreach event powerup_fast ramp_reenable brownout overload powerup_slow
+  let start = starts[k]
+  let read = reads[k]
+  let before = read - 10e-6
+  meas tran late find v(vout) at=$&read
+  meas tran early find v(vout) at=$&before
+  meas tran ok find v(bias_ok) at=$&read
+  meas tran done find v(cal_done) at=$&read
+  meas tran high max v(vout) from=$&start to=$&read
+  meas tran low min v(vout) from=$&start to=$&read
+  let band_high = 1.01 * late
+  let band_low = 0.99 * late
+  let back = start
+  if high > band_high
+    meas tran t_fall when v(vout)=band_high fall=last from=$&start to=$&read
+    let back = t_fall
+  end
+  if low < band_low
+    meas tran t_rise when v(vout)=band_low rise=last from=$&start to=$&read
+    if t_rise > back
+      let back = t_rise
+    end
+  end
+  let {$event}_error_mV = 1000 * abs(late - 1.2)
+  let {$event}_time_us = 1e6 * (back - start)
+  if abs(late - 1.2) > worst_error
+    let worst_error = abs(late - 1.2)
+  end
+  if back - start > worst_time
+    let worst_time = back - start
+  end
+  if abs(late - early) > settle
+    let settle = abs(late - early)
+  end
+  if ok < bias_low
+    let bias_low = ok
+  end
+  if done < done_low
+    let done_low = done
+  end
+  let k = k + 1
+end
+
+* overload release, against the settled 20 ma value before it
+meas tran before_overload find v(vout) at=850u
+meas tran after_release max v(vout) from=870.1u to=1000u
+let overload_overshoot_mV = 1000 * (after_release - before_overload)
+
+* codes after each power-up
+let powerup_fast_code = 0
+let powerup_slow_code = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  meas tran fast find v(d$bit) at=195u
+  meas tran slow find v(d$bit) at=1268u
+  if fast > 0.8
+    let powerup_fast_code = powerup_fast_code + weight
+  end
+  if slow > 0.8
+    let powerup_slow_code = powerup_slow_code + weight
+  end
+  let weight = weight / 2
+end
+
+meas tran cmp_V find v(cmp) at=1268u
+let mode_error_mV = 1000 * worst_error
+let mode_time_us = 1e6 * worst_time
+let mode_settle_mV = 1000 * settle
+let bias_ok_V = bias_low
+let done_V = done_low
+let time_points = length(time)
+print powerup_fast_error_mV powerup_fast_time_us ramp_reenable_error_mV ramp_reenable_time_us
+print brownout_error_mV brownout_time_us overload_error_mV overload_time_us overload_overshoot_mV
+print powerup_slow_error_mV powerup_slow_time_us powerup_fast_code powerup_slow_code
+print mode_error_mV mode_time_us mode_settle_mV bias_ok_V done_V cmp_V time_points
+rusage all
+wrdata modes_wave.txt v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end
