@@ -9,13 +9,13 @@
 * supply
 * up in 10 us, down to 1.2 V and back at 20 ma, off, then up in 100 us
 vsupply vsup 0 pwl(0 0 10u {vdd} 540u {vdd} 600u 1.2 610u 1.2 670u {vdd}
-+ 1000u {vdd} 1002u 0 1022u 0 1122u {vdd})
++ 1050u {vdd} 1052u 0 1072u 0 1172u {vdd})
 vrefsrc vrefs 0 0.6
 
 * en tied to vin through 1 kohm while the supply ramps, and low from 200 us to 260 us
 * and from 325 us to 330 us, which is 65 us into the soft-start ramp
 venable ens 0 pwl(0 0 10u {vdd} 200u {vdd} 200.002u 0 260u 0 260.002u {vdd} 325u {vdd}
-+ 325.002u 0 330u 0 330.002u {vdd} 1000u {vdd} 1002u 0 1022u 0 1122u {vdd})
++ 325.002u 0 330u 0 330.002u {vdd} 1050u {vdd} 1052u 0 1072u 0 1172u {vdd})
 ren ens en 1k
 
 * clock bursts
@@ -24,7 +24,7 @@ ren ens en 1k
 vclk1 clk1 0 pulse(0 {vdd} 0 2n 2n 248n 500n 80)
 vclk2 clk2 clk1 pulse(0 {vdd} 258u 2n 2n 248n 500n 188)
 vclk3 clk3 clk2 pulse(0 {vdd} 575u 2n 2n 248n 500n 250)
-vclk4 clks clk3 pulse(0 {vdd} 1080u 2n 2n 248n 500n 120)
+vclk4 clks clk3 pulse(0 {vdd} 1130u 2n 2n 248n 500n 140)
 rclk clks clk 50
 
 xlogic clk en bias_ok cmp cal strobe ss_rst cal_done d5 d4 d3 d2 d1 d0 vin 0 kalstart_ctrl_cosim
@@ -40,11 +40,11 @@ bload vout 0 i = v(vout) * v(gload)
 
 .control
 save v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 1275u 0 0.2u
+tran 20n 1325u 0 0.2u
 
 * each event, from its start to the end of its hold
-compose starts values 10e-6 330e-6 670e-6 870.1e-6 1122e-6
-compose reads values 195e-6 480e-6 850e-6 1000e-6 1270e-6
+compose starts values 10e-6 330e-6 670e-6 870.1e-6 1172e-6
+compose reads values 195e-6 480e-6 850e-6 1050e-6 1320e-6
 let k = 0
 let worst_error = 0
 let worst_time = 0
@@ -76,6 +76,7 @@ foreach event powerup_fast ramp_reenable brownout overload powerup_slow
   end
   let {$event}_error_mV = 1000 * abs(late - 1.2)
   let {$event}_time_us = 1e6 * (back - start)
+  let {$event}_settle_mV = 1000 * abs(late - early)
   if abs(late - 1.2) > worst_error
     let worst_error = abs(late - 1.2)
   end
@@ -96,7 +97,7 @@ end
 
 * overload release, against the settled 20 ma value before it
 meas tran before_overload find v(vout) at=850u
-meas tran after_release max v(vout) from=870.1u to=1000u
+meas tran after_release max v(vout) from=870.1u to=1050u
 let overload_overshoot_mV = 1000 * (after_release - before_overload)
 
 * codes after each power-up
@@ -105,7 +106,7 @@ let powerup_slow_code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
   meas tran fast find v(d$bit) at=195u
-  meas tran slow find v(d$bit) at=1268u
+  meas tran slow find v(d$bit) at=1318u
   if fast > 0.8
     let powerup_fast_code = powerup_fast_code + weight
   end
@@ -115,7 +116,7 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-meas tran cmp_V find v(cmp) at=1268u
+meas tran cmp_V find v(cmp) at=1318u
 let mode_error_mV = 1000 * worst_error
 let mode_time_us = 1e6 * worst_time
 let mode_settle_mV = 1000 * settle
@@ -125,6 +126,7 @@ let time_points = length(time)
 print powerup_fast_error_mV powerup_fast_time_us ramp_reenable_error_mV ramp_reenable_time_us
 print brownout_error_mV brownout_time_us overload_error_mV overload_time_us overload_overshoot_mV
 print powerup_slow_error_mV powerup_slow_time_us powerup_fast_code powerup_slow_code
+print powerup_fast_settle_mV ramp_reenable_settle_mV brownout_settle_mV overload_settle_mV powerup_slow_settle_mV
 print mode_error_mV mode_time_us mode_settle_mV bias_ok_V done_V cmp_V time_points
 rusage all
 wrdata modes_wave.txt v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -6,39 +6,39 @@
 .include ctrl_cosim.spice
 .include ../spice/kalstart_core.spice
 
-* supply steps, each held 80 us before it is read
-vsupply vsup 0 pwl(0 {vdd} 300u {vdd} 302u 1.62 380u 1.62 382u 1.98 460u 1.98 462u {vdd}
-+ 540u {vdd} 542u 1.62 620u 1.62 622u 1.98 700u 1.98 702u {vdd})
+* supply steps, each held 118 us before it is read
+vsupply vsup 0 pwl(0 {vdd} 300u {vdd} 302u 1.62 420u 1.62 422u 1.98 540u 1.98 542u {vdd}
++ 700u {vdd} 702u 1.62 820u 1.62 822u 1.98 940u 1.98 942u {vdd})
 vrefsrc vrefs 0 0.6
 
 * clock bursts from each en edge
 * The logic stops its own clock in IDLE, so the source runs only from each rise of en
 * until the soft-start is released. Every edge of a running source costs about a dozen time points.
 vclk1 clkm 0 pulse(0 {vdd} 0 2n 2n 248n 500n 80)
-vclk2 clks clkm pulse(0 {vdd} 785u 2n 2n 248n 500n 100)
+vclk2 clks clkm pulse(0 {vdd} 1105u 2n 2n 248n 500n 100)
 rclk clks clk 50
 
-* en at 10 us, and low for 10 us from 780 us with the output charged
-venable ens 0 pwl(0 0 10u 0 10.002u {vdd} 780u {vdd} 780.002u 0 790u 0 790.002u {vdd})
+* en at 10 us, and low for 10 us from 1100 us with the output charged
+venable ens 0 pwl(0 0 10u 0 10.002u {vdd} 1100u {vdd} 1100.002u 0 1110u 0 1110.002u {vdd})
 ren ens en 1k
 
 xlogic clk en bias_ok cmp cal strobe ss_rst cal_done d5 d4 d3 d2 d1 d0 vin 0 kalstart_ctrl_cosim
 xdut vin 0 vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp kalstart_core
 
-* 0.1 ma, and 20 ma from 462 us to 700 us
+* 0.1 ma, and 20 ma from 542 us to 942 us
 rload vout 0 12k
-iload vout 0 pwl(0 0 462u 0 463u 19.9m 700u 19.9m 701u 0)
+iload vout 0 pwl(0 0 542u 0 543u 19.9m 942u 19.9m 943u 0)
 
 .control
 save v(vout) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(lbond)
 + v(xdut.gate) v(xdut.xcore.ss)
-tran 20n 950u 0 0.2u
+tran 20n 1272u 0 0.2u
 
 * settled values, read at the end of each hold
 let worst = 0
 let settle = 0
 let bias_low = 10
-foreach read 300e-6 380e-6 460e-6 540e-6 620e-6 700e-6 950e-6
+foreach read 300e-6 420e-6 540e-6 700e-6 820e-6 940e-6 1270e-6
   meas tran late find v(vout) at=$read
   let before = $read - 10e-6
   meas tran early find v(vout) at=$&before
@@ -46,7 +46,7 @@ foreach read 300e-6 380e-6 460e-6 540e-6 620e-6 700e-6 950e-6
   if $read < 301e-6
     let vout_settled = late
   end
-  if $read < 780e-6
+  if $read < 1100e-6
     if abs(late - 1.2) > worst
       let worst = abs(late - 1.2)
     end
@@ -81,10 +81,10 @@ let peak_supply_mA = 1000 * peak_current
 
 * warm re-enable
 * the band is around the late value, and a run that never leaves it reads 0
-meas tran rewake_late find v(vout) at=950u
+meas tran rewake_late find v(vout) at=1270u
 let rewake_error_mV = 1000 * abs(rewake_late - 1.2)
-meas tran rewake_high max v(vout) from=790u to=950u
-meas tran rewake_low min v(vout) from=790u to=950u
+meas tran rewake_high max v(vout) from=1110u to=1270u
+meas tran rewake_low min v(vout) from=1110u to=1270u
 let rewake_peak_mV = 1000 * (rewake_high - 1.2)
 if 1.2 - rewake_low > rewake_high - 1.2
   let rewake_peak_mV = 1000 * (1.2 - rewake_low)
@@ -93,13 +93,13 @@ let rewake_band_high = 1.01 * rewake_late
 let rewake_band_low = 0.99 * rewake_late
 let rewake_time_us = 0
 if rewake_high > rewake_band_high
-  meas tran t_back when v(vout)=rewake_band_high fall=last from=790u to=950u
-  let rewake_time_us = 1e6 * (t_back - 790e-6)
+  meas tran t_back when v(vout)=rewake_band_high fall=last from=1110u to=1270u
+  let rewake_time_us = 1e6 * (t_back - 1110e-6)
 end
 if rewake_low < rewake_band_low
-  meas tran t_up when v(vout)=rewake_band_low rise=last from=790u to=950u
-  if 1e6 * (t_up - 790e-6) > rewake_time_us
-    let rewake_time_us = 1e6 * (t_up - 790e-6)
+  meas tran t_up when v(vout)=rewake_band_low rise=last from=1110u to=1270u
+  if 1e6 * (t_up - 1110e-6) > rewake_time_us
+    let rewake_time_us = 1e6 * (t_up - 1110e-6)
   end
 end
 
@@ -108,8 +108,8 @@ let trim_code = 0
 let rewake_code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
-  meas tran first find v(d$bit) at=770u
-  meas tran second find v(d$bit) at=948u
+  meas tran first find v(d$bit) at=1090u
+  meas tran second find v(d$bit) at=1268u
   if first > 0.8
     let trim_code = trim_code + weight
   end
@@ -118,8 +118,8 @@ foreach bit 5 4 3 2 1 0
   end
   let weight = weight / 2
 end
-meas tran done_V find v(cal_done) at=948u
-meas tran cmp_V find v(cmp) at=948u
+meas tran done_V find v(cal_done) at=1268u
+meas tran cmp_V find v(cmp) at=1268u
 let time_points = length(time)
 print vout_mV vout_error_mV settle_mV bias_ok_V t_ready_us peak_supply_mA
 print rewake_error_mV rewake_peak_mV rewake_time_us trim_code rewake_code done_V cmp_V time_points

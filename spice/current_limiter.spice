@@ -1,6 +1,6 @@
 * kalstart current limiter with soft-start
 
-.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb
+.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb cal
 
 * enable
 xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -147,7 +147,7 @@ xspcas18 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=
 xspcas19 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspcas20 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspout2 ss spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspout2 sfeed spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * soft-start capacitor
 * 5 pF as four 25 um units, 50 nA gives 10 mV/us
@@ -157,12 +157,30 @@ xcss3 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcss4 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * start from the output
-* ss_rst ties ss to the divider tap, so the ramp starts from the present output and
-* a start into a charged output adds no charge; it stays high while en is low
-xhinvp holdb ss_rst vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhinvn holdb ss_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdn ss ss_rst fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp ss holdb fb vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While ss_rst is high, ss sits on a tap of its own at half of vout, so the ramp starts
+* from the present output and a start into a charged output adds no charge. The tap is
+* kept apart from fb, which the amplifier's gate charge kicks as cal falls. ss_rst stays
+* high while en is low.
+xhinvp ss_rstb ss_rst vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhinvn ss_rstb ss_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 x 200 kohm draw 3 uA from vout only while ss_rst is high
+xrtt vout stap vss sky130_fd_pr__res_high_po_0p35 l=198
+xrtb stap sbot vss sky130_fd_pr__res_high_po_0p35 l=198
+xtsw sbot ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn ss ss_rst stap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp ss ss_rstb stap vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the ramp current is cut while held, so it leaves no drop across the tap
+xrampsw ss ss_rst sfeed vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* lift the tap before the driver runs
+* Between the fall of cal and the fall of ss_rst, 400 nA into the divider's 75 kohm raise
+* fb 30 mV above ss, which the amplifier's offsets (a few mV) cannot outweigh, so n2 goes
+* to vin and the driver meets a gate held off. The lift and the ramp both scale with 1/r
+* of one resistor kind, so the 30 mV hold at every corner.
+xlfsrc lfstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xlfcas lfout spmir lfstack vin sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xlfcal lfon cal lfout vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlfrst fb ss_rstb lfon vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * follow the output in a limit
 * lim sits near 0.7 V in a limit and at vin otherwise; the long pull-down puts the

@@ -44,7 +44,7 @@ def test_missing_include_fails(tmp_path):
 
 
 WAKE = {"vout_mv": 1200.0, "vout_error_mv": 2.0, "settle_mv": 0.1, "t_ready_us": 90.0, "peak_supply_ma": 15.0,
-        "rewake_error_mv": 1.0, "rewake_time_us": 0.0}
+        "rewake_error_mv": 1.0, "rewake_peak_mv": 4.0, "rewake_time_us": 0.0}
 
 
 def run_main(tmp_path, monkeypatch, capsys, outputs, *argv):
