@@ -15,7 +15,7 @@ module kalstart_ctrl (
     typedef enum logic [2:0] {SETTLE, SEARCH, DONE, RELEASE, IDLE} state_t;
 
     localparam logic [2:0] SETTLE_CLOCKS  = 3'd6;
-    localparam logic [2:0] RELEASE_CLOCKS = 3'd4;
+    localparam logic [2:0] RELEASE_CLOCKS = 3'd2;
 
     state_t     state;
     logic [1:0] sync;

@@ -150,7 +150,7 @@ xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58
 xspout2 sfeed spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * soft-start capacitor
-* 5 pF as four 25 um units, 50 nA gives 10 mV/us
+* 5 pF as four 25 um units, 50 nA gives 10 mV/us (8.2 at slow_cold, 15.4 at fast_hot)
 xcss1 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcss2 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcss3 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -163,7 +163,7 @@ xcss4 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * high while en is low.
 xhinvp ss_rstb ss_rst vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhinvn ss_rstb ss_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2 x 200 kohm draw 3 uA from vout only while ss_rst is high
+* 2 x 200 kohm draw 2.5 to 3.6 uA from vout, only while ss_rst is high
 xrtt vout stap vss sky130_fd_pr__res_high_po_0p35 l=198
 xrtb stap sbot vss sky130_fd_pr__res_high_po_0p35 l=198
 xtsw sbot ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -20,7 +20,7 @@ xbd2 d2 vss vss vin vin d2_i sky130_fd_sc_hd__buf_2
 xbd1 d1 vss vss vin vin d1_i sky130_fd_sc_hd__buf_2
 xbd0 d0 vss vss vin vin d0_i sky130_fd_sc_hd__buf_2
 
-* the gate driver runs only once the soft-start is released, four clocks after calibration,
+* the gate driver runs only once the soft-start is released, two clocks after calibration,
 * so the amplifier has taken n2 to vin before the follower can pull the gate
 xdrven ss_rst_i en_i vss vss vin vin drv_en sky130_fd_sc_hd__and2b_1
 
