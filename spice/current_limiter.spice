@@ -163,11 +163,10 @@ xcss4 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * high while en is low.
 xhinvp ss_rstb ss_rst vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhinvn ss_rstb ss_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2 x 200 kohm draw 2.5 to 3.6 uA from vout, only while ss is held
+* 2 x 200 kohm draw 2.5 to 3.6 uA from vout, only while ss_rst is high
 xrtt vout stap vss sky130_fd_pr__res_high_po_0p35 l=198
 xrtb stap sbot vss sky130_fd_pr__res_high_po_0p35 l=198
 xtsw sbot ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtlim sbot limited vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdn ss ss_rst stap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdp ss ss_rstb stap vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the ramp current is cut while held, so it leaves no drop across the tap
@@ -190,13 +189,12 @@ xlfp limited lim vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xlfn limited lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlbp limitedb limited vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlbn limitedb limited vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ss follows its own tap through 300 kohm while the limiter holds the gate. The 50 nA of
-* the ramp leaves ss 20 mV above the tap, so the amplifier still asks for current and the
-* limit sets the dc point, and the 2 us lag makes the amplifier give the gate back as the
-* output recovers. The ramp then restarts from the output. The ramp current must not reach
-* fb, where it would lower the regulated output by 7.5 mV and with it the measured trip.
+* ss follows the tap through 300 kohm while the limiter holds the gate. The 50 nA of the
+* ramp leaves ss 15 mV above the tap (r_ss/2 over the 20:1 mirror), so the amplifier still
+* asks for current and the limit sets the dc point, and the 1.5 us lag makes the amplifier
+* give the gate back as the output recovers. The ramp then restarts from the output.
 xlimn ss limited sfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimp ss limitedb sfol vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrfol sfol stap vss sky130_fd_pr__res_high_po_0p35 l=297
+xrfol sfol fb vss sky130_fd_pr__res_high_po_0p35 l=297
 
 .ends current_limiter
