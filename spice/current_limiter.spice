@@ -1,6 +1,6 @@
 * kalstart current limiter with soft-start
 
-.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en
+.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb cal
 
 * enable
 xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -105,23 +105,96 @@ xsfol spmir sgate sres vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrss sres vss vss sky130_fd_pr__res_high_po_0p35 l=594
 * 20:1 down to 50 nA, stacked pairs so the ratio holds with the vsd of the ss ramp
-xspdio spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ m=20
-xspdio2 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ m=20
-xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspout2 ss spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twenty repeated diode units, so each carries its own mismatch
+xspdio1 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio2 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio3 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio4 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio5 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio6 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio7 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio8 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio9 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio10 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio11 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio12 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio13 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio14 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio15 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio16 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio17 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio18 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio19 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspdio20 spstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas1 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas2 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas3 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas4 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas5 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas6 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas7 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas8 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas9 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas10 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas11 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas12 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas13 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas14 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas15 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas16 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas17 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas18 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas19 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspcas20 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspout2 sfeed spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * soft-start capacitor
-* 5 pF, 50 nA gives 10 mV/us
-xcss ss vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xssrst ss ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xssoff ss enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 pF as four 25 um units, 50 nA gives 10 mV/us (8.2 at slow_cold, 15.4 at fast_hot)
+xcss1 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcss2 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcss3 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcss4 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* start from the output
+* While ss_rst is high, ss sits on a tap of its own at half of vout, so the ramp starts
+* from the present output and a start into a charged output adds no charge. The tap is
+* kept apart from fb, which the amplifier's gate charge kicks as cal falls. ss_rst stays
+* high while en is low.
+xhinvp ss_rstb ss_rst vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhinvn ss_rstb ss_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 x 200 kohm draw 2.5 to 3.6 uA from vout, only while ss_rst is high
+xrtt vout stap vss sky130_fd_pr__res_high_po_0p35 l=198
+xrtb stap sbot vss sky130_fd_pr__res_high_po_0p35 l=198
+xtsw sbot ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn ss ss_rst stap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp ss ss_rstb stap vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the ramp current is cut while held, so it leaves no drop across the tap
+xrampsw ss ss_rst sfeed vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* lift the tap before the driver runs
+* Between the fall of cal and the fall of ss_rst, 400 nA into the divider's 75 kohm raise
+* fb 30 mV above ss, which the amplifier's offsets (a few mV) cannot outweigh, so n2 goes
+* to vin and the driver meets a gate held off. The lift and the ramp both scale with 1/r
+* of one resistor kind, so the 30 mV hold at every corner.
+xlfsrc lfstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xlfcas lfout spmir lfstack vin sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xlfcal lfon cal lfout vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlfrst fb ss_rstb lfon vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* follow the output in a limit
+* lim sits at 0.69 to 0.72 V in a limit and at vin otherwise; the long pull-down puts the
+* detector's threshold at 0.84 V (slow_cold), 1.11 V (tt) and 1.45 V (fast_hot)
+xlfp limited lim vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlfn limited lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlbp limitedb limited vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlbn limitedb limited vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ss follows the tap through 300 kohm while the limiter holds the gate. The 50 nA of the
+* ramp leaves ss 15 mV above the tap (r_ss/2 over the 20:1 mirror), so the amplifier still
+* asks for current and the limit sets the dc point, and the 1.5 us lag makes the amplifier
+* give the gate back as the output recovers. The ramp then restarts from the output.
+xlimn ss limited sfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimp ss limitedb sfol vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrfol sfol fb vss sky130_fd_pr__res_high_po_0p35 l=297
 
 .ends current_limiter
