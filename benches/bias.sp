@@ -1,6 +1,5 @@
 * kalstart bias block bench
 
-.param vdd=1.8
 .include ../spice/bias.spice
 
 
@@ -33,12 +32,32 @@ xdrv2 drv2 drv2 vin2 vin2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xlim2 lim2 lim2 vin2 vin2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdac2 dac2 dac2 vin2 vin2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* power-up with en high, vin from 0 in 10 us and in 100 us
+vin3 vin3 0 pwl(0 0 10u {vdd})
+ren3 vin3 en3 1k
+xbias3 vin3 0 en3 ok3 amp3 drv3 lim3 dac3 vref bias
+xbuf3 ok3 0 0 vin3 vin3 okb3 sky130_fd_sc_hd__buf_2
+xamp3 amp3 amp3 vin3 vin3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv3 drv3 drv3 vin3 vin3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlim3 lim3 lim3 vin3 vin3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdac3 dac3 dac3 vin3 vin3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+vin4 vin4 0 pwl(0 0 100u {vdd})
+ren4 vin4 en4 1k
+xbias4 vin4 0 en4 ok4 amp4 drv4 lim4 dac4 vref bias
+xbuf4 ok4 0 0 vin4 vin4 okb4 sky130_fd_sc_hd__buf_2
+xamp4 amp4 amp4 vin4 vin4 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv4 drv4 drv4 vin4 vin4 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlim4 lim4 lim4 vin4 vin4 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdac4 dac4 dac4 vin4 vin4 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * crossing detectors, each output minus half its supply
 eenx1 enx1 0 vol='v(en1)-0.5*v(vin1)'
 eokx1 okx1 0 vol='v(ok1)-0.5*v(vin1)'
 eokx2 okx2 0 vol='v(ok2)-0.5*v(vin2)'
 
-.tran 20n 440u
+* a 20 ns step resolves glitches on the logic's input
+.tran 20n 440u 0 20n
 
 .control
 run
@@ -49,6 +68,22 @@ meas tran t_rise when v(okx2)=0 rise=1
 meas tran t_fall when v(okx2)=0 fall=1
 meas tran vin_ok_rise_V find v(vin2) at=t_rise
 meas tran vin_ok_fall_V find v(vin2) at=t_fall
+
+* bias_ok as the logic sees it, high above half of its own supply
+let high1 = (v(okb1) gt 0.5*v(vin1)) and (v(vin1) gt 0.3)
+let high3 = (v(okb3) gt 0.5*v(vin3)) and (v(vin3) gt 0.3)
+let high4 = (v(okb4) gt 0.5*v(vin4)) and (v(vin4) gt 0.3)
+let last = length(high1) - 1
+let before = last - 1
+let edges1 = mean(abs(high1[1,$&last] - high1[0,$&before])) * last
+let edges3 = mean(abs(high3[1,$&last] - high3[0,$&before])) * last
+let edges4 = mean(abs(high4[1,$&last] - high4[0,$&before])) * last
+let ok_enable_edges = edges1
+let ok_ramp_edges = max(edges3, edges4)
+
+* lowest vin at which bias_ok is ever high on the ramps
+let vin_ok_10us_V = vecmin(v(vin3) * high3 + 10 * (1 - high3))
+let vin_ok_100us_V = vecmin(v(vin4) * high4 + 10 * (1 - high4))
 let ishdn_nA = ishdn*1e9
 let t_bias_ok_us = t_ok*1e6
 let ibias_uA = iamp*1e6
@@ -57,5 +92,9 @@ echo "t_bias_ok_us = $&t_bias_ok_us"
 echo "vin_ok_rise_V = $&vin_ok_rise_V"
 echo "vin_ok_fall_V = $&vin_ok_fall_V"
 echo "ishdn_nA = $&ishdn_nA"
+echo "ok_enable_edges = $&ok_enable_edges"
+echo "ok_ramp_edges = $&ok_ramp_edges"
+echo "vin_ok_10us_V = $&vin_ok_10us_V"
+echo "vin_ok_100us_V = $&vin_ok_100us_V"
 .endc
 .end

@@ -1,6 +1,5 @@
 * kalstart calibration comparator block bench
 
-.param vdd=1.8
 .param vlow=1.34
 .include ../spice/cal_comparator.spice
 

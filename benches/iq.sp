@@ -1,6 +1,5 @@
 * kalstart quiescent current at no load, clock stopped
 
-.param vdd=1.8
 .include dut.spice
 vsupply vsup 0 {vdd}
 

@@ -1,7 +1,7 @@
 * kalstart current limit: a resistive load swept into the limit, the limit loop's margin
 * at half vout, and a hard short
 
-.param vdd=1.8 gstart=0
+.param gstart=0
 .param vfb=0 ifb=0 vgt=0 igt=0
 .include board.spice
 .include pins.spice

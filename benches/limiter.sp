@@ -1,6 +1,5 @@
 * kalstart current limiter bench
 
-.param vdd=1.8
 .include ../spice/pass_device.spice
 .include ../spice/current_limiter.spice
 

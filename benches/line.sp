@@ -1,6 +1,5 @@
 * kalstart line regulation at 20 ma
 
-.param vdd=1.8
 .include dut.spice
 vsupply vsup 0 {vdd}
 rload vout 0 60

@@ -1,6 +1,5 @@
 * kalstart supply rejection at 100 khz and 20 ma
 
-.param vdd=1.8
 .include dut.spice
 vsupply vsup 0 dc {vdd} ac 1
 rload vout 0 60

@@ -1,6 +1,5 @@
 * kalstart supply current with en low
 
-.param vdd=1.8
 .include dut.spice
 vsupply vsup 0 {vdd}
 rload vout 0 12k

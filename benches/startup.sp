@@ -1,6 +1,5 @@
 * kalstart bias start-up during a 1 ms supply ramp with en high
 
-.param vdd=1.8
 .include ../spice/bias.spice
 
 vsupply vin 0 pwl(0 0 1m {vdd} 1.2m {vdd})

@@ -80,6 +80,18 @@ xrq1 copy q1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq2 q1 q2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq3 q2 q3 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq4 q3 vss vss sky130_fd_pr__res_high_po_0p35 l=200
+
+* dead-master detector
+* the comparator outputs float up on pmos leakage while the master is off, at vin below about 1.1 V,
+* so both are held low until the copy shows the master running; copy is resistor-held low, not leakage-held
+xdpu dead enb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdpd dead copy vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqdead qcmp dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvdead vcmp dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.5 uA tail, the lvt pair works with its inputs at 0.6 V
 xqtail qtail ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -167,9 +179,26 @@ xandn3 and2 qok and3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xandn4 and3 vok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xokp bias_ok okb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+
+* qualification timer
+* bias_ok rises only after every condition has held for about 2 us, so the start-up overshoot of the
+* master and a chattering comparator never reach the logic; it falls at once
+* 0.3 uA from the master into 0.8 pF
+xtsrc tchg pg vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the source is switched as well as the cap cleared, because at vin near 0.5 V the lvt source beat the clear
+xtsw tmr okb tchg vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtclr tmr okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctmr tmr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xtbp tmrb tmr vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtbn tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokp bias_ok tmrb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xokn bias_ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xokn bias_ok tmrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * current sinks

@@ -1,6 +1,12 @@
 * kalstart current limiter with soft-start
 
 .subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en
+xcore vin vss sense vout vref ibias lim ss ss_rst en cgate cgate sgate sgate limiter_loops
+.ends current_limiter
+
+* the loops bench breaks the sense equaliser at the cascode gate and the soft-start loop at the follower gate
+.subckt limiter_loops vin vss sense vout vref ibias lim ss ss_rst en
++ cgate cgate_casc sgate sgate_fol
 
 * enable
 xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -40,26 +46,27 @@ xcdno cgate cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.2 pF sets the dominant pole of the equaliser loop
 xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 40/0.35 lvt passes 0.5 mA with cgate above the ota's low limit
-xcasc sense_c cgate sense sense sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4
-+ ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 160/0.35 lvt so that sense follows vout down to about 0.63 V in an overload; below that the replica
+* sees less vsd than the main device and a 5 ohm short draws about 1.2 times the trip
+xcasc sense_c cgate_casc sense sense sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * sense mirror
-* low-vgs diode leaves the cascode headroom with vout at 0.6 V
-xsndio sense_c sense_c vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-xsnout rpmir sense_c vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* wide diode keeps sense_c near 0.56 V at the trip, so the cascode keeps its headroom
+xsndio sense_c sense_c vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60
++ ad=43.5 as=44.95 pd=317.4 ps=327.98
+xsnout rpmir sense_c vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6
++ ad=4.35 as=5.8 pd=31.74 ps=42.32
 xrpdio rpmir rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrpout rlim rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * limit resistor
-* 17.3 kohm, N 100 and the 10:1 mirror give a static trip of about 34 mA
-* the trip seen on a 0.3 mA/us ramp is about 40 mA because lim needs several us to come down from vin
-xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=6
-xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=9.46
+* 15 kohm, N 100 and the 10:1 mirror give a static trip of about 38 mA at tt
+* it sits below 40 mA because the short current is about 1.2 times the trip and must stay under 50 mA
+xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=5.2
+xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=8.2
 
 * limit amplifier
 * 0.125 uA tail, 100 kohm and 1.8 pF put the zero near 0.9 MHz for about 55 deg with the 10 pF gate
@@ -101,7 +108,7 @@ xcsc sgate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the follower is parked off with en low, because vref stays up in shutdown
 xsgoff sgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsfol spmir sgate sres vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xsfol spmir sgate_fol sres vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrss sres vss vss sky130_fd_pr__res_high_po_0p35 l=594
 * 20:1 down to 50 nA, stacked pairs so the ratio holds with the vsd of the ss ramp
@@ -124,4 +131,4 @@ xssrst ss ss_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xssoff ss enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.ends current_limiter
+.ends limiter_loops
