@@ -7,6 +7,15 @@ rload vout 0 60
 .include trim_search.inc
 
 .control
+* the operating point of the measurement must be a regulating one
+op
+let vout_error_mV = 1000 * abs(v(vout) - 1.2)
+let bias_ok_V = v(bias_ok)
+let cmp_V = v(cmp)
+let cmp_high = v(vin) - v(cmp)
+let cmp_rail_mV = 1000 * ((v(cmp) lt cmp_high) * v(cmp) + (v(cmp) ge cmp_high) * cmp_high)
+print vout_error_mV bias_ok_V cmp_V cmp_rail_mV
+
 ac dec 20 1k 10meg
 meas ac vout_100k find vdb(vout) at=100k
 meas ac gate_100k find vdb(xdut.gate) at=100k
