@@ -66,10 +66,10 @@ xvn1 valid setb v1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvn2 v1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvp1 valid setb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvp2 valid rstb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvp1 valid setb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvp2 valid rstb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwn nval valid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwp nval valid vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -85,21 +85,23 @@ xdn nval inng nval vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nand sr latch
+* pfets here and in the detect gate are 0.42/0.5, because at minimum length the off ones leaked 37 nA each
+* at ff 85C in shutdown; the latch only has to settle within the strobe
 xs1 q setb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2 s1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3 q setb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs4 q qb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs3 q setb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4 q qb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr1 qb rstb r1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr2 r1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr3 qb rstb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xr4 qb q vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr3 qb rstb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4 qb q vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cal_comparator

@@ -22,6 +22,9 @@ xbnsrc nbias ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* parked with en low, because the lvt mirrors leak into nbias at ff 85C and the tails then carried 8 nA
+xnboff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense cascode
 * holds sense at vout so the replica sees the main vsd, in dropout too
