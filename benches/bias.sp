@@ -70,9 +70,11 @@ meas tran vin_ok_rise_V find v(vin2) at=t_rise
 meas tran vin_ok_fall_V find v(vin2) at=t_fall
 
 * bias_ok as the logic sees it, high above half of its own supply
-let high1 = (v(okb1) gt 0.5*v(vin1)) and (v(vin1) gt 0.3)
-let high3 = (v(okb3) gt 0.5*v(vin3)) and (v(vin3) gt 0.3)
-let high4 = (v(okb4) gt 0.5*v(vin4)) and (v(vin4) gt 0.3)
+* below 0.8 V the cells at slow_cold are sub-threshold and every node, the logic's own included, follows the
+* ramp through its capacitances, so a level there means nothing to the logic
+let high1 = (v(okb1) gt 0.5*v(vin1)) and (v(vin1) gt 0.8)
+let high3 = (v(okb3) gt 0.5*v(vin3)) and (v(vin3) gt 0.8)
+let high4 = (v(okb4) gt 0.5*v(vin4)) and (v(vin4) gt 0.8)
 let last = length(high1) - 1
 let before = last - 1
 let edges1 = mean(abs(high1[1,$&last] - high1[0,$&before])) * last

@@ -24,8 +24,9 @@ meas tran cmp_max max v(cmp) from=40u to=60u
 meas tran cmp_min min v(cmp) from=40u to=60u
 meas tran vin_min min v(vin) from=40u to=60u
 let vout_error_mV = 1000 * abs(vout_avg - 1.2)
-let cmp_high = vin_min - cmp_max
-let cmp_rail_mV = 1000 * ((cmp_min lt cmp_high) * cmp_min + (cmp_min ge cmp_high) * cmp_high)
+let cmp_low = abs(cmp_min)
+let cmp_high = abs(vin_min - cmp_max)
+let cmp_rail_mV = 1000 * ((cmp_low lt cmp_high) * cmp_low + (cmp_low ge cmp_high) * cmp_high)
 let cmp_V = cmp_max
 print vout_error_mV bias_ok_V cmp_V cmp_rail_mV
 .endc

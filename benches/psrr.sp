@@ -12,8 +12,9 @@ op
 let vout_error_mV = 1000 * abs(v(vout) - 1.2)
 let bias_ok_V = v(bias_ok)
 let cmp_V = v(cmp)
-let cmp_high = v(vin) - v(cmp)
-let cmp_rail_mV = 1000 * ((v(cmp) lt cmp_high) * v(cmp) + (v(cmp) ge cmp_high) * cmp_high)
+let cmp_low = abs(v(cmp))
+let cmp_high = abs(v(vin) - v(cmp))
+let cmp_rail_mV = 1000 * ((cmp_low lt cmp_high) * cmp_low + (cmp_low ge cmp_high) * cmp_high)
 print vout_error_mV bias_ok_V cmp_V cmp_rail_mV
 
 ac dec 20 1k 10meg

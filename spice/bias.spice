@@ -57,11 +57,12 @@ xvoff vcmp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-* the detector sits on vcn, because a large triode device on ng coupled the supply-dependent kick level into the master
-* 1.68/4 on vcn sinks about 1.5 uA, above the 20 um pull-up at every corner
+* the detector reads the master's copy into 800 kohm, which resistor-holds it low while the master is off;
+* on vcn it let go at a third of the current on a 100 us vin ramp and the master crept up for 30 us
+* 1.68/4 lets go at a copy of 0.55 V at tt and 0.75 V at slow_cold, against 1.2 V and 0.9 V when settled
 xsupu kick enb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupd kick vcn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4
+xsupd kick copy vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsuoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,16 +82,13 @@ xrq2 q1 q2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq3 q2 q3 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq4 q3 vss vss sky130_fd_pr__res_high_po_0p35 l=200
 
-* dead-master detector
-* the comparator outputs float up on pmos leakage while the master is off, at vin below about 1.1 V,
-* so both are held low until the copy shows the master running; copy is resistor-held low, not leakage-held
-xdpu dead enb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20
+
+* comparator parking during start-up
+* with the master off the comparator outputs float up on pmos leakage, at vin below about 1.1 V,
+* so both are held low for as long as the start-up kick runs
+xqkick qcmp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdpd dead copy vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqdead qcmp dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvdead vcmp dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xvkick vcmp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.5 uA tail, the lvt pair works with its inputs at 0.6 V
 xqtail qtail ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4
