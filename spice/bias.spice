@@ -14,7 +14,8 @@ xmirl ngc pg vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmirr pg pg vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 0.5 uA units of 20/4 in weak inversion, ratio 4 and 26 kohm set 1.5 uA
+* 0.5 uA units of 20/4 in weak inversion, ratio 4 and 26 kohm set 1.5 uA at tt
+* the current is n ut ln 4 over r, so 0.75 of that at slow_cold and -20C and 1.36 at fast_hot and 85C
 xcorel ng ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=3
 + ad=11.6 as=11.6 pd=81.16 ps=81.16
 xcorer pgc ng core vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=12
@@ -200,7 +201,7 @@ xokn bias_ok tmrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * current sinks
-* 2, 2, 1 and 1 uA, l=4 so the port voltage moves them little
+* 2, 2, 1 and 1 uA at tt, 1.47 to 2.68 uA for the first over the corners; l=4 so the port voltage moves them little
 xsamp skamp ng vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4
 + ad=11.6 as=17.4 pd=81.16 ps=121.74
 xsdrv skdrv ng vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4

@@ -47,7 +47,7 @@ xcdnd cdown cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcdno cgate cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.2 pF sets the dominant pole of the equaliser loop
+* 0.2 pF sets the dominant pole of the equaliser loop, 69 to 76 deg at 6 to 11 MHz with 20 mA
 xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 160/0.35 lvt so that sense follows vout down to about 0.63 V in an overload; below that the replica
 * sees less vsd than the main device and a 5 ohm short draws about 1.2 times the trip
