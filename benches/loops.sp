@@ -45,7 +45,7 @@ ipsg 0 sgd dc 0 ac {isg}
 op
 let iload_mA = 1000 * v(vout) / 60
 
-let sense_offset_mV = 1000 * (v(sense) - v(vout))
+let sense_offset_mV = 1000 * abs(v(sense) - v(vout))
 let ss_drive_V = v(xlim.sres)
 print iload_mA sense_offset_mV ss_drive_V
 
