@@ -180,9 +180,9 @@ xandn4 and3 vok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * qualification timer
-* bias_ok rises only after every condition has held for about 2 us, so the start-up overshoot of the
+* bias_ok rises only after every condition has held for 1 to 3 us, so the start-up overshoot of the
 * master and a chattering comparator never reach the logic; it falls at once
-* 0.3 uA from the master into 0.8 pF
+* 0.3 uA from the master into 0.8 pF at tt, 0.22 to 0.41 uA over the corners
 xtsrc tchg pg vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the source is switched as well as the cap cleared, because at vin near 0.5 V the lvt source beat the clear
