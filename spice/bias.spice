@@ -14,7 +14,8 @@ xmirl ngc pg vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmirr pg pg vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 0.5 uA units of 20/4 in weak inversion, ratio 4 and 26 kohm set 1.5 uA
+* 0.5 uA units of 20/4 in weak inversion, ratio 4 and 26 kohm set 1.5 uA at tt
+* the current is n ut ln 4 over r, so 0.75 of that at slow_cold and -20C and 1.36 at fast_hot and 85C
 xcorel ng ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=3
 + ad=11.6 as=11.6 pd=81.16 ps=81.16
 xcorer pgc ng core vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=12
@@ -57,11 +58,12 @@ xvoff vcmp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-* the detector sits on vcn, because a large triode device on ng coupled the supply-dependent kick level into the master
-* 1.68/4 on vcn sinks about 1.5 uA, above the 20 um pull-up at every corner
+* the detector reads the master's copy into 800 kohm, which resistor-holds it low while the master is off;
+* on vcn it let go at a third of the current on a 100 us vin ramp and the master crept up for 30 us
+* 1.68/4 lets go at a copy of 0.55 V at tt and 0.75 V at slow_cold, against 1.2 V and 0.9 V when settled
 xsupu kick enb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupd kick vcn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4
+xsupd kick copy vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsuoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,6 +82,15 @@ xrq1 copy q1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq2 q1 q2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq3 q2 q3 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrq4 q3 vss vss sky130_fd_pr__res_high_po_0p35 l=200
+
+
+* comparator parking during start-up
+* with the master off the comparator outputs float up on pmos leakage, at vin below about 1.1 V,
+* so both are held low for as long as the start-up kick runs
+xqkick qcmp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvkick vcmp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.5 uA tail, the lvt pair works with its inputs at 0.6 V
 xqtail qtail ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -167,13 +178,30 @@ xandn3 and2 qok and3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xandn4 and3 vok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xokp bias_ok okb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+
+* qualification timer
+* bias_ok rises only after every condition has held for 1 to 3 us, so the start-up overshoot of the
+* master and a chattering comparator never reach the logic; it falls at once
+* 0.3 uA from the master into 0.8 pF at tt, 0.22 to 0.41 uA over the corners
+xtsrc tchg pg vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the source is switched as well as the cap cleared, because at vin near 0.5 V the lvt source beat the clear
+xtsw tmr okb tchg vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtclr tmr okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctmr tmr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xtbp tmrb tmr vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtbn tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokp bias_ok tmrb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xokn bias_ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xokn bias_ok tmrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * current sinks
-* 2, 2, 1 and 1 uA, l=4 so the port voltage moves them little
+* 2, 2, 1 and 1 uA at tt, 1.47 to 2.68 uA for the first over the corners; l=4 so the port voltage moves them little
 xsamp skamp ng vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4
 + ad=11.6 as=17.4 pd=81.16 ps=121.74
 xsdrv skdrv ng vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4

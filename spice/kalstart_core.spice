@@ -1,12 +1,14 @@
 * kalstart regulator core
 
 .subckt kalstart_core vin vss vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp
-xcore vin vss vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp fb fb gate gate kalstart_analog
+xcore vin vss vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp fb fb gate gate cg cg sg sg
++ kalstart_analog
 .ends kalstart_core
 
-* the loop bench reaches the feedback tap and the pass gate through these port pairs
+* the loop benches reach the feedback tap, the pass gate and the limiter's two local loops
+* through these port pairs
 .subckt kalstart_analog vin vss vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp
-+ fb_div fb_amp gate_drv gate_pass
++ fb_div fb_amp gate_drv gate_pass cgate_amp cgate_casc sgate_amp sgate_fol
 
 * logic inputs
 xben en vss vss vin vin en_i sky130_fd_sc_hd__buf_2
@@ -33,7 +35,8 @@ xbias vin vss en_i bias_ok_i ib_amp ib_drv ib_lim ib_dac vref bias
 xamp vin vss vref ss fb_amp vout n2 ib_amp trimp trimn cal_i error_amp
 xdrv vin vss n2 gate_drv ib_drv drv_en lim gate_driver
 xpass vin gate_pass vout sense pass_device
-xlim vin vss sense vout vref ib_lim lim ss ss_rst_i en_i fb_div cal_i current_limiter
+xlim vin vss sense vout vref ib_lim lim ss ss_rst_i en_i fb_div cal_i
++ cgate_amp cgate_casc sgate_amp sgate_fol limiter_loops
 xcmp vin vss n2 vref strobe_i q cal_comparator
 xdac vin vss ib_dac d5_i d4_i d3_i d2_i d1_i d0_i trimp trimn trim_dac
 xdiv vout fb_div vss divider
@@ -41,7 +44,8 @@ xdec vin vss vin_decap
 
 * reference filter
 * 2 pf against the 10 kohm source holds the comparator kickback off vref
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * wiring
 * vref runs to four blocks, n2 and the trim lines cross the amplifier, about 200 um each
