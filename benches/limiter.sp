@@ -17,7 +17,7 @@ vrst rstsrc 0 pwl(0 0 100u 0 100.002u {vdd} 100.5u {vdd} 100.502u 0)
 rrst rstsrc ss_rst 1k
 
 xpass vin gate vout sense pass_device
-xlimit vin 0 sense vout vref ibias lim ss ss_rst en fb calx current_limiter
+xlimit vin 0 sense vout vref ibias lim ss ss_rst en fb calx cg cg sg sg current_limiter
 xdiv vout fb 0 divider
 rcal calx 0 1k
 css ss 0 50f

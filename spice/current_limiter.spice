@@ -1,11 +1,8 @@
 * kalstart current limiter with soft-start
 
+* the loops bench breaks the sense equaliser at the cascode gate and the soft-start loop at
+* the follower gate; the level above joins each pair
 .subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb cal
-xcore vin vss sense vout vref ibias lim ss ss_rst en fb cal cgate cgate sgate sgate limiter_loops
-.ends current_limiter
-
-* the loops bench breaks the sense equaliser at the cascode gate and the soft-start loop at the follower gate
-.subckt limiter_loops vin vss sense vout vref ibias lim ss ss_rst en fb cal
 + cgate cgate_casc sgate sgate_fol
 
 * enable
@@ -207,4 +204,4 @@ xlimn ss limited sfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xlimp ss limitedb sfol vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrfol sfol fb vss sky130_fd_pr__res_high_po_0p35 l=297
 
-.ends limiter_loops
+.ends current_limiter
