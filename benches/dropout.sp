@@ -22,5 +22,6 @@ meas tran t_floor when v(vin)=1.39 fall=1
 meas tran bias_ok_V find v(bias_ok) at=t_floor
 meas tran vout_floor_V find v(vout) at=t_floor
 print bias_ok_V vout_floor_V
+echo "trim_code = $trim_code"
 .endc
 .end

@@ -23,6 +23,13 @@ ipgt 0 gtd dc 0 ac {igt}
 .include trim_search.inc
 
 .control
+* the dropout pull-down must carry nothing at the loop's operating point
+op
+let pulldown_uA = 1e6 * @m.xdut.xcore.xdrv.xdown.msky130_fd_pr__nfet_01v8_lvt[id]
+let n2_V = v(xdut.xcore.n2)
+let vout_error_mV = 1000 * (v(vout) - 1.2)
+let bias_ok_V = v(bias_ok)
+print pulldown_uA n2_V vout_error_mV bias_ok_V
 alterparam vfb = 1
 reset
 ac dec 20 10 100meg

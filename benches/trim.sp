@@ -25,5 +25,13 @@ op
 let vout_dc_mV = 1000 * v(vout)
 echo "dc_code = $trim_code"
 print vout_dc_mV
+
+* distance of the code from either end of its range; 0 means the trim ran out
+let code = $trim_code
+let code_margin = code
+if 63 - code < code_margin
+  let code_margin = 63 - code
+end
+print code_margin
 .endc
 .end

@@ -30,34 +30,37 @@ xtailf tailf ibias vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * 2 ua into the nmos bias diode
 xnbs nbias ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 ua into a wide diode for the stage two sink, which must stay saturated with n2 at 0.1 V
+xnss nsink ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsd nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 
 * stage one input pair
-* 4 ua a side in weak inversion, gm1 near 100 us, wells at the common source
-xinfb trimp fbg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-xinref trimn ref tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-xinss trimn ssg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+* 4 ua a side in weak inversion (2.4 to 4.8 ua over the corners), gm1 45 to 120 us,
+* wells at the common source; 80 um2 a device keeps the raw offset within the trim range
+xinfb trimp fbg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
+xinref trimn ref tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
+xinss trimn ssg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 
-* stage one loads
-* diodes take the trim currents, trimp is the fb side
-xloada trimp trimp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stage one loads and the n1 mirrors
+* every nmos below is made of one 2/20 um unit in strong inversion, nine units for each load diode, one for each
+* n1 mirror and eight for each boost, so the ratio holds by construction and the units can
+* share one common-centroid array; the trim currents enter at the diodes
+xloada trimp trimp vss vss sky130_fd_pr__nfet_01v8 w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
+xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8 w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
 
 * integrator node n1
 * the load currents reach n1 divided by 9, so the c_m integrator stays below the ff3 path
-* at the light-load crossover; the mirrors are long so that their mismatch, which the
-* calibration sees only in part, stays near 1 mV at the input
-xn1a n1 trimp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=16 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=16 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1o n1 pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* at the light-load crossover
+xn1a n1 trimp vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=16 l=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xn1o n1 pb vin vin sky130_fd_pr__pfet_01v8 w=16 l=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * calibration boost of n1
-* seven more units in calibration give n1 the full load current, so it recovers within
-* one clock of the search
-xboa n1 gboa vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=16 nf=7 ad=4.13 as=4.72 pd=37.1 ps=41.8
-xbob pb gbob vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=16 nf=7 ad=4.13 as=4.72 pd=37.1 ps=41.8
-* the boost gates carry 4 pF, so their switches are transmission gates of 8 um to keep
-* up with each trial of the search at ss -20C
+* eight more units in calibration give n1 the whole load current, so it settles within one
+* trial of the search
+xboa n1 gboa vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xbob pb gbob vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
 xgan trimp cal gboa vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgap trimp calb gboa vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgaz gboa calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,21 +68,33 @@ xgbn trimn cal gbob vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 xgbp trimn calb gbob vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgbz gbob calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* miller capacitor c_m from vout, opened at n1 in calibration
-xcm vout cmn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* miller capacitor c_m from vout, eight units of 25 um for 10 pf
+* its plate is opened from n1 and held at vin in calibration, so on release it lifts n1, stage
+* two pulls n2 to vin and the gate starts off
+xcm1 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm2 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm3 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm4 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm5 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm6 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm7 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm8 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmh cmn calb vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmn cmn calb n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmp cmn cal n1 vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage two
-* degenerated by 60 kohm, so its gain stays near 4 over 0.5 to 7 ua
-xm2 p2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* degenerated by 60 kohm; lvt devices leave it 10 to 16 ua of range at vin 1.62 to 1.98 V,
+* and 60 kohm keeps the integrator's zero low enough for the light-load margin
+xm2 p2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrs s2 s2b vss sky130_fd_pr__res_high_po w=0.35 l=64
 * n1 floats with the bias off, so stage two is cut by the nmos bias line
 xm2off s2b nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
-xm3 p2 p2 vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
-xm4 out p2 vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
-* 4.5 ua sink, above the 4 ua that r2 draws with n2 at ground and vin at 1.98 V
-xm5 out nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xm3 p2 p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xm4 out p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* 9 ua sink (7 to 12 ua over the corners), about twice what r2 draws with n2 between ground
+* and vref, so stage two sources 3 to 9 ua in regulation and in calibration
+xm5 out nsink vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=5.22 as=7.83 pd=38.9 ps=58.35
 * 400 kohm load to vin
 * sets the ff3 gain and the n2 pole, and lets the gate follow vin at 100 khz
 xr2 vin out vss sky130_fd_pr__res_high_po w=0.35 l=431
@@ -88,11 +103,11 @@ xr2 vin out vss sky130_fd_pr__res_high_po w=0.35 l=431
 xf3fb f3a fbg tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xf3ref f3b ref tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xf3ss f3b ssg tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xf3da f3a f3a vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3db f3b f3b vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3da f3a f3a vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xf3db f3b f3b vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * output mirrors at twice the side current, gm near 400 us
-xf3sink out f3a vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=2.32 pd=9.16 ps=12.32
-xf3copy p3 f3b vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3sink out f3a vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+xf3copy p3 f3b vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xf3pd p3 p3 vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xf3src out p3 vin vin sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
@@ -110,6 +125,8 @@ xb3d b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcf n3 cfn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsfn cfn calb out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsfp cfn cal out vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* held at vin in calibration like c_m
+xsfh cfn calb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kickback capacitor on n2 during the search
 xck ckn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
