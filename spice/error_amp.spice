@@ -14,10 +14,11 @@ xs2n ref cal fbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xs2p ref calb fbg vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * soft-start input
-* held at vin in calibration, so the search compares against ref alone
-xs3n ss calb ssg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3p ss cal ssg vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3u ssg calb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the soft-start devices are cut at their drains in calibration, so the search compares
+* against ref alone and their gates stay on ss without kicking it on release
+xs3a ssa calb trimn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3b ssb calb f3b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3c ssc calb n3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias mirrors, 2 ua in
 xbias ibias ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,35 +33,35 @@ xnbs nbias ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xnbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 ua into a wide diode for the stage two sink, which must stay saturated with n2 at 0.1 V
 xnss nsink ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsd nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
+xnsd nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * stage one input pair
 * 4 ua a side in weak inversion (2.4 to 4.8 ua over the corners), gm1 45 to 120 us,
 * wells at the common source; 80 um2 a device keeps the raw offset within the trim range
 xinfb trimp fbg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xinref trimn ref tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xinss trimn ssg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
+xinss ssa ss tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * stage one loads and the n1 mirrors
 * every nmos below is made of one 2/20 um unit in strong inversion, nine units for each load diode, one for each
 * n1 mirror and eight for each boost, so the ratio holds by construction and the units can
 * share one common-centroid array; the trim currents enter at the diodes
-xloada trimp trimp vss vss sky130_fd_pr__nfet_01v8 w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
-xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8 w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
+xloada trimp trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
+xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
 
 * integrator node n1
 * the load currents reach n1 divided by 9, so the c_m integrator stays below the ff3 path
 * at the light-load crossover
-xn1a n1 trimp vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1a n1 trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=16 l=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xn1o n1 pb vin vin sky130_fd_pr__pfet_01v8 w=16 l=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * calibration boost of n1
 * eight more units in calibration give n1 the whole load current, so it settles within one
 * trial of the search
-xboa n1 gboa vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xbob pb gbob vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xboa n1 gboa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xbob pb gbob vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
 xgan trimp cal gboa vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgap trimp calb gboa vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgaz gboa calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -90,11 +91,11 @@ xm2 p2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xrs s2 s2b vss sky130_fd_pr__res_high_po w=0.35 l=64
 * n1 floats with the bias off, so stage two is cut by the nmos bias line
 xm2off s2b nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
-xm3 p2 p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xm4 out p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xm3 p2 p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xm4 out p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * 9 ua sink (7 to 12 ua over the corners), about twice what r2 draws with n2 between ground
 * and vref, so stage two sources 3 to 9 ua in regulation and in calibration
-xm5 out nsink vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=5.22 as=7.83 pd=38.9 ps=58.35
+xm5 out nsink vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=8 ad=10.44 as=11.6 pd=76.64 ps=86.22
 * 400 kohm load to vin
 * sets the ff3 gain and the n2 pole, and lets the gate follow vin at 100 khz
 xr2 vin out vss sky130_fd_pr__res_high_po w=0.35 l=431
@@ -102,19 +103,19 @@ xr2 vin out vss sky130_fd_pr__res_high_po w=0.35 l=431
 * ff3, dc feedforward from fb into n2
 xf3fb f3a fbg tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xf3ref f3b ref tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xf3ss f3b ssg tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xf3da f3a f3a vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-xf3db f3b f3b vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xf3ss ssb ss tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
+xf3da f3a f3a vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xf3db f3b f3b vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * output mirrors at twice the side current, gm near 400 us
-xf3sink out f3a vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
-xf3copy p3 f3b vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xf3sink out f3a vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+xf3copy p3 f3b vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xf3pd p3 p3 vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xf3src out p3 vin vin sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * ff1 and ff2, push and pull into n3, reaching n2 through c_f
 xffb ffa fbg tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xfref n3 ref tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-xfss n3 ssg tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+xfss ssc ss tailf tailf sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=16.16 ps=32.32
 xffd ffa ffa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xffpull n3 ffa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * r3 to a 0.5 v bias made by an nmos diode
