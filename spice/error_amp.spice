@@ -43,25 +43,25 @@ xinref trimn ref tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as
 xinss ssa ss tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * stage one loads and the n1 mirrors
-* every nmos below is made of one 2/20 um unit in strong inversion, nine units for each load diode, one for each
+* every nmos below is made of one 2/10 um lvt unit, nine units for each load diode, one for each
 * n1 mirror and eight for each boost, so the ratio holds by construction and the units can
 * share one common-centroid array; the trim currents enter at the diodes
-xloada trimp trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
-xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=20 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
+xloada trimp trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=10 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
+xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=10 nf=9 ad=2.61 as=2.9 pd=23.22 ps=25.8
 
 * integrator node n1
 * the load currents reach n1 divided by 9, so the c_m integrator stays below the ff3 path
 * at the light-load crossover
-xn1a n1 trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=16 l=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xn1o n1 pb vin vin sky130_fd_pr__pfet_01v8 w=16 l=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xn1a n1 trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
+xn1o n1 pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 
 * calibration boost of n1
 * eight more units in calibration give n1 the whole load current, so it settles within one
 * trial of the search
-xboa n1 gboa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xbob pb gbob vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=20 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xboa n1 gboa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=10 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xbob pb gbob vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=10 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
 xgan trimp cal gboa vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgap trimp calb gboa vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgaz gboa calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -12,12 +12,12 @@ xoff gate en vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xbias ibias ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pull-up
-* 20 ua lifts the 10 pf gate at 2 v/us, and sets the follower current
+* 11 to 22 ua over the corners lifts the 10 pf gate at 1 to 2 v/us and sets the follower current
 xpull gate ibias vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
 
 * source follower
-* wide lvt with its well at the source, vsg 0.45 V at 20 ua at ss -20C keeps
-* the gate reachable down to 0.55 V, and gm near 0.6 ms puts the gate pole near 10 mhz
+* wide lvt with its well at the source; at 11 to 22 ua its vsg is 0.42 V at ss -20C and near
+* zero at ff 85C, and gm of 0.24 to 0.37 ms puts the gate pole at 4 to 6 mhz
 xfol low in gate gate sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=30.45 pd=222.9 ps=234.1
 
 * dropout pull-down
