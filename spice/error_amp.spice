@@ -101,9 +101,11 @@ xm5 out nsink vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=8 ad=10.44 as=11.6 pd=
 xr2 vin out vss sky130_fd_pr__res_high_po w=0.35 l=431
 
 * ff3, dc feedforward from fb into n2
-xf3fb f3a fbg tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xf3ref f3b ref tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xf3ss ssb ss tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
+* the pair's wells are at vin, which raises its vsg enough for the lvt loads to leave it
+* working with its gates near ground, so the loop follows ss from the start of the ramp
+xf3fb f3a fbg tail3 vin sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
+xf3ref f3b ref tail3 vin sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
+xf3ss ssb ss tail3 vin sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
 xf3da f3a f3a vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xf3db f3b f3b vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * output mirrors at twice the side current, gm near 400 us
