@@ -20,7 +20,7 @@ xs3a ssa calb trimn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xs3b ssb calb f3b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3c ssc calb n3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bias mirrors, 2 ua in
+* bias mirrors, 2 ua in at tt (1.5 to 2.7 ua over the corners)
 xbias ibias ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 8 ua stage one tail
 xtail1 tail1 ibias vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
@@ -31,13 +31,14 @@ xtailf tailf ibias vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * 2 ua into the nmos bias diode
 xnbs nbias ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 ua into a wide diode for the stage two sink, which must stay saturated with n2 at 0.1 V
+* a long source into a wide diode for the stage two sink, which must stay saturated with n2
+* near 0.14 V and must not follow vin
 xnss nsink ibias vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xnsd nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * stage one input pair
-* 4 ua a side in weak inversion (2.4 to 4.8 ua over the corners), gm1 45 to 120 us,
-* wells at the common source; 80 um2 a device keeps the raw offset within the trim range
+* 2.4 to 4.6 ua a side over the corners, gm1 43 to 58 us, wells at the common source;
+* 80 um2 a device keeps the raw offset well inside the trim range
 xinfb trimp fbg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xinref trimn ref tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xinss ssa ss tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -93,8 +94,8 @@ xrs s2 s2b vss sky130_fd_pr__res_high_po w=0.35 l=80
 xm2off s2b nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
 xm3 p2 p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xm4 out p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-* 9 ua sink (7 to 12 ua over the corners), about twice what r2 draws with n2 between ground
-* and vref, so stage two sources 3 to 9 ua in regulation and in calibration
+* 7 ua sink (5 to 10 ua over the corners), about twice what r2 draws with n2 between ground
+* and vref, so stage two sources 2 to 9 ua in regulation and in calibration
 xm5 out nsink vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=8 ad=10.44 as=11.6 pd=76.64 ps=86.22
 * 400 kohm load to vin
 * sets the ff3 gain and the n2 pole, and lets the gate follow vin at 100 khz
@@ -108,7 +109,7 @@ xf3ref f3b ref tail3 vin sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8
 xf3ss ssb ss tail3 vin sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
 xf3da f3a f3a vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xf3db f3b f3b vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-* output mirrors at twice the side current, gm near 400 us
+* output mirrors at twice the side current, gm 180 to 270 us over the corners
 xf3sink out f3a vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
 xf3copy p3 f3b vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xf3pd p3 p3 vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=1.16 as=2.32 pd=9.16 ps=12.32

@@ -21,10 +21,10 @@ xpull gate ibias vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd
 xfol low in gate gate sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=30.45 pd=222.9 ps=234.1
 
 * dropout pull-down
-* the detector and its reference are matched devices on one 2 ua tail, so the detector's
-* share follows n2 alone; a sink of a quarter of the tail takes that share first, so the
-* pull-down carries no current until n2 falls below about 85 mv (-20C) to 120 mv (85C),
-* under the 140 mv that n2 reaches in regulation at ss, -20C, 1.62 V and 20 ma
+* the detector and its reference are matched devices on one tail (1.5 to 2.7 ua), so the
+* detector's share follows n2 alone; a sink of a quarter of the tail takes that share first,
+* so the pull-down carries no current until n2 falls below about 115 mv at -20C (140 mv at
+* 85C), under the 142 mv that n2 reaches in regulation at ss, -20C, 1.62 V and 20 ma
 xdets dref ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdref vss vss dref dref sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdet det in dref dref sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
@@ -33,7 +33,7 @@ xnbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xdsink det nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt diode and mirror, so that det stays well below dref and the detector keeps its vsd
 xdetd det det vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 200 times the excess, 60 to 120 ua with n2 at ground over the corners
+* 40 times the excess, about 30 to 60 ua with n2 at ground over the corners
 xdown gate det low vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=30.45 pd=222.9 ps=234.1
 
 * slow enable
