@@ -47,7 +47,7 @@ samples-corners: setup ctrl
 # each block's short bench at the crossings of process, supply, temperature and passives
 crossings: setup ctrl
 	mkdir -p $(RECORDS)
-	$(SIGNOFF) sim benches/crossings.toml bias_block comparator_block limiter_block trim_dac_block \
+	$(SIGNOFF) sim benches/crossings.toml bias comparator limiter_block trim_dac_block \
 		loop dropout limit iq psrr loops --corner $(CROSSINGS) --out $(RECORDS)/crossings \
 		| tee $(RECORDS)/crossings.txt
 

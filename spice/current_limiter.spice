@@ -189,19 +189,4 @@ xlfcas lfout spmir lfstack vin sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32
 xlfcal lfon cal lfout vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlfrst fb ss_rstb lfon vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* follow the output in a limit
-* lim sits at 0.69 to 0.72 V in a limit and at vin otherwise; the long pull-down puts the
-* detector's threshold at 0.84 V (slow_cold), 1.11 V (tt) and 1.45 V (fast_hot)
-xlfp limited lim vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlfn limited lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlbp limitedb limited vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlbn limitedb limited vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ss follows the tap through 300 kohm while the limiter holds the gate. The 50 nA of the
-* ramp leaves ss 15 mV above the tap (r_ss/2 over the 20:1 mirror), so the amplifier still
-* asks for current and the limit sets the dc point, and the 1.5 us lag makes the amplifier
-* give the gate back as the output recovers. The ramp then restarts from the output.
-xlimn ss limited sfol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimp ss limitedb sfol vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrfol sfol fb vss sky130_fd_pr__res_high_po_0p35 l=297
-
 .ends current_limiter
