@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second set of cases was worked through
-the plan and the specification later. Each finding is listed with its failing case, its
-severity, the fix that the design carries and the bench or run that covers it. Every figure
-below comes from the schematic, from the CI sign-off run reported in the README, except the
-bias_ok thresholds, which come from the bias block's own bench run at the three corners while
-designing.
+the plan and the specification later. The first cut was then reviewed from its netlists and the
+waveforms of its sign-off run (findings 10 to 23), and the repaired design was read once more by
+a reviewer who had only the specification, the design description and the netlists (findings
+R1 to R5). Each finding is listed with its failing case, its severity, the fix that the design
+carries and the bench or run that covers it. Where a row is named, its figures are those of the
+sign-off run reported in the README, from the schematic.
 
 Findings on the plan
 --------------------
@@ -120,3 +121,169 @@ Cases from the second review
      - Not used. The follower is a PMOS with a pull-up from VIN that works with N2 low, and the
        limit device cuts every pull-down.
      - limit bench ``short_mA`` (row ``short_current``).
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - Loop bench, slow_cold, 20 mA: N2 at 0.19 V, the dropout pull-down sinks 7.4 uA, stage two
+       is off and the detector path puts a lag doublet below the crossover (38 degrees).
+     - blocking
+     - Dead-zone detector: a sink of a quarter of its tail takes the detector current first and
+       only the excess is mirrored into the pull-down, which stays off above about 115 mV of N2.
+       Stage two's sink is 7 uA from its own diode, its devices lvt, its degeneration 75 kohm.
+     - loop bench ``pulldown_uA`` (row ``pulldown_in_regulation``), ``phase_margin`` at 0.1, 1
+       and 20 mA, ``dropout`` at -20 and 85 C.
+   * - 11
+     - Samples 3 and 6 at tt end at code 63: stage two has no spare current at N2 = VREF, FF3's
+       offset current is about 1 uA a sigma, and the boost units are trimmed in.
+     - blocking
+     - Input pair 40/2 um lvt, FF3 loads 32/4 um lvt, stage two centred in calibration, and every
+       NMOS of the loads, n1 mirrors and boost one 2/10 um lvt unit. The trim range is now about
+       +-20 mV at the input.
+     - trim bench ``code_margin`` on 8 samples (row ``trim_in_range``), wake ``code_from_edge``
+       (rows ``code_range``, ``code_range_corners``), ``output_accuracy``. The boost's own unit
+       mismatch is still trimmed in (finding R2).
+   * - 12
+     - Wake at tt: the driver meets N2 at its calibration level and the opened plates of C_M and
+       C_F float, so the supply current reaches 282 mA when calibration ends.
+     - blocking
+     - Opened plates held at VIN, soft-start devices cut at their drains, FF3 wells at VIN, cal
+       released two clocks before ss_rst and the driver enabled from ss_rst, with fb lifted 30 mV
+       above ss in between. The enable spike is gone. Open: the ramp itself draws 21 to 27 mA.
+     - wake ``peak_supply_mA`` from EN to ready (row ``wake_inrush``, at most 21 mA), pending.
+   * - 13
+     - A warm re-enable pushes VOUT 26 to 79 mV high, and the re-wake code differs by up to 18.
+     - blocking
+     - ss is held on a switched tap of VOUT from reset through calibration, so the ramp starts
+       from the present output. Open: the error after a re-enable exceeds 15 mV in some samples.
+     - wake ``rewake_peak_mV``, ``rewake_time_us``, ``rewake_diff`` on 8 samples and at every
+       corner (rows ``rewake_error``, ``rewake_error_corners``, ``rewake_time``,
+       ``rewake_agreement``, ``rewake_agreement_samples``).
+   * - 14
+     - Wake at slow_cold: VOUT still rises 0.24 mV/us at the point where it was read, and the
+       time to 1% of the late value is 133 us.
+     - blocking
+     - The wake holds each condition 118 to 160 us, reads the value at the end and prints its
+       change over the last 10 us. Open on the loop's side: the integrator meets FF3 near
+       1.5 kHz, which leaves a tail.
+     - wake ``settle_mV`` (row ``wake_settling``), ``startup_time``, modes ``mode_settle_mV``,
+       pending.
+   * - 15
+     - The rows with mismatch samples were judged at tt alone.
+     - serious
+     - The lock has ``output_accuracy_corners`` and ``current_limit_corners``; the limit
+       resistor is 16 kohm and the trip 31.7 to 39.7 mA on nominal devices.
+     - those rows, and ``make samples-corners`` (wake and limit samples at slow_cold and
+       fast_hot, both temperature ends) recorded in the design description.
+   * - 16
+     - The sense equaliser and the soft-start current loop had no stability figure.
+     - serious
+     - The limiter brings out a probe pair in each loop, which the level above joins.
+     - ``loops`` bench inside the whole regulator at 20 mA, row ``local_loop_stability`` and
+       its operating-point rows.
+   * - 17
+     - A dead bias reads a passing quiescent current, and a dead output a large PSRR.
+     - serious
+     - Both benches print the output error, bias_ok and the comparator's output where their
+       figure is taken.
+     - rows ``iq_vout_error``, ``iq_bias_ok``, ``iq_latch``, ``iq_settled``,
+       ``psrr_vout_error``, ``psrr_bias_ok``, ``psrr_latch``.
+   * - 18
+     - The soft-start mirror's m=20 devices share one mismatch draw, and C_M, C_ss and the
+       reference filter are wider than one MIM unit.
+     - serious
+     - Repeated instances; C_M as eight 25 um units, C_ss as four, the reference filter as two
+       of 22.6 um.
+     - netlist reading; LVS once the blocks are drawn.
+   * - 19
+     - The sizing comments held at tt only, and the bias falls to 0.59 of nominal at slow_cold.
+     - moderate
+     - Comments give their range over the corners. The bias itself is unchanged: its current
+       is n Ut ln 4 over R, 0.75 of nominal at slow_cold and -20 C.
+     - bias bench ``ibias_uA`` at -20 and 85 C (row ``bias_current``).
+   * - 20
+     - A brownout restart calibrates on a bias that is still starting and leaves VOUT 30 mV low.
+     - serious
+     - bias_ok passes a 1 to 3 us qualification timer and its start-up detector reads the
+       master's copy, so the restarted search runs on a settled bias.
+     - modes bench ``brownout_error_mV`` (row ``brownout_recovery``).
+   * - 21
+     - Release from a 60 mA overload overshoots 33 to 54 mV.
+     - serious
+     - Open. Holding ss on the divider tap during a limit cured the overshoot, but with FF3
+       working near ground it kept the main loop active in the limit, and the two loops
+       oscillated (see the failure notes); it was removed.
+     - modes ``overload_overshoot_mV`` (row ``overload_release``), pending.
+   * - 22
+     - At fast_hot bias_ok is high from VIN 0.79 V and chatters; a power-up search runs on a
+       creeping bias.
+     - serious
+     - Start-up detector on the master's copy, comparators parked while the kick runs, and
+       the qualification timer.
+     - bias bench (rows ``bias_ok_power_up``, ``bias_ok_fast_power_up``,
+       ``bias_ok_power_up_edges``, ``bias_ok_enable_edges``, ``bias_ok_rising``,
+       ``bias_ok_falling``); modes ``powerup_*`` (rows ``powerup_code_fast``,
+       ``powerup_code_slow``, ``mode_error``).
+   * - 23
+     - A re-enable on the ramp at slow_cold reaches 1% 123.7 us after the second EN edge.
+     - moderate
+     - The ramp starts from the present output.
+     - modes ``ramp_reenable_time_us`` (row ``mode_time``).
+
+Findings on the repaired design
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The trim code and its valid flag were cleared by EN alone, so a power-up with EN tied
+       high could skip the search and keep a random code (up to 43 mV at VOUT).
+     - serious
+     - The code is cleared with the sequencer, from bias_ok through the synchroniser, so every
+       start and every loss of bias_ok ends in a new search.
+     - modes ``powerup_*`` and ``brownout_error_mV``. Icarus starts the flops unknown, but the
+       bench's EN starts low, so a random power-up state is not simulated.
+   * - R2
+     - The boost units carry eight ninths of n1's current in calibration and nothing in
+       regulation, so their unit mismatch (about 1.7 mV sigma at fb) and the pb diode's drain
+       voltage, which follows VIN, are never seen by the search; about 12 mV/V of line
+       sensitivity follows.
+     - serious
+     - Open. The same mirror ratio in both modes, or cascoded n1 mirrors.
+     - ``output_accuracy`` on 8 samples, the line-regulation stretch row.
+   * - R3
+     - Enable to 1% at slow_cold: the ramp slows to about 8 mV/us with resistors and
+       capacitors high, n1 slews from VIN on 10 pF, and the total reaches 120 to 130 us.
+     - serious
+     - Open. Precharge C_M's plate to n1's working level, a ramp independent of the passive
+       corners, shorter settle and release.
+     - ``startup_time``, modes ``mode_time``.
+   * - R4
+     - In a hard short the sense cascode holds sense near 0.63 V, so the replica sees less VSD
+       than the main device and a 0 ohm short draws about 1.3 times the trip.
+     - serious
+     - Open. An equaliser that reaches 0 V, or foldback.
+     - limit ``short_mA`` (5 ohm only, row ``short_current``).
+   * - R5
+     - The last bits of the search are decided before n1 has come back from the previous
+       trial, up to about two codes at slow_cold.
+     - moderate
+     - Open. Longer trials for the last bits, or n1 reset between trials.
+     - wake ``code_diff`` (row ``trim_agreement``).

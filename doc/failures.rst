@@ -67,17 +67,26 @@ Supply rejection of 25 dB at 100 kHz
    the sensitivity to about 1.2% per volt at 100 kHz and the supply rejection to 39 dB at tt.
 
 Phase margin at slow_cold and 20 mA
-   The margin was 26 degrees with a crossover near 510 kHz. At VIN 1.62 V the pass device's
-   output conductance is near 0.4 S, so the output pole lies near 70 kHz rather than at the load,
-   and the N2 pole follows below the crossover. Three attempts were made:
+   The margin was 26 degrees with a crossover near 510 kHz. Three attempts were made on the
+   compensation (C_F 0.5 pF and R2 500 kohm, 26.5 degrees; C_F 0.1 pF, 35.4 degrees; R2 400
+   kohm as well, 38.2 degrees). The cause recorded then, the pass device's output conductance
+   near dropout, was wrong: the pass device was saturated there (VSD 0.425 V against a vdsat of
+   0.134 V). The dropout pull-down conducted in regulation (7.4 uA of the follower's 11.4 uA),
+   stage two was off, and the detector path put a lag doublet just below the crossover. With
+   the pull-down off in regulation (below) the margin at that point is above 55 degrees.
 
-   1. C_F 0.5 pF, R2 500 kohm: 26.5 degrees.
-   2. C_F reduced to 0.1 pF, which lifts the N2 pole: 35.4 degrees.
-   3. R2 reduced to 400 kohm as well, which lowers the flat gain: 38.2 degrees, with 48 degrees
-      left at 0.1 mA at ff and 85 C.
+The dropout pull-down drew current in regulation at slow_cold
+   N2 sat at 0.19 V, the detector sank 7.4 uA and stage two was off. The detector now feeds a
+   sink of a quarter of its tail before its mirror, so the pull-down stays off until N2 falls
+   below about 115 mV, and the stage two sink was raised to 7 uA so that stage two still
+   conducts with N2 at 0.14 V. The pull-down now leaks at most 5 nA in regulation.
 
-   The row stays open at 38.2 degrees. A pass device with less output conductance at 0.4 V
-   across it, or a flat gain that falls with the pass device's gain, is the next step.
+The supply rejection at slow_cold depended on the dropout pull-down
+   With the pull-down off in regulation, PSRR at slow_cold fell from 36.2 to 25.4 dB. N2 sits
+   at 0.14 V there, where the FF3 sink (3.2 uS) and the stage two sink (1.6 uS) load it to
+   ground against 2.6 uS to VIN, so N2, and the gate with it, follows only about a third of
+   the ripple. Longer and shorter sink mirrors gave 21.9 and 24.3 dB, and an FF3 output of
+   3:1 gave 26.2 dB at a margin of 51 degrees. This case is open.
 
 The trim code at slow_cold was 11 codes below the DC search's
    The search cleared bit 4 although the code of the DC search (26) lies above 16. Two causes
@@ -90,10 +99,57 @@ The trim code at slow_cold was 11 codes below the DC search's
    must move n1 over about 0.6 V. The strobe now rises half a clock into each decision clock,
    which gives 750 ns, and the code stayed two above the DC search's; that case stays open.
 
+The soft-start input kicked ss on release
+   The soft-start input was held at VIN in calibration and switched onto ss when calibration
+   ended, which lifted ss by 75 mV. The soft-start devices now stay on ss and are cut at their
+   drains.
+
+A source switch disabled the soft-start path near ground
+   A PMOS in series with the soft-start devices' sources had no gate drive with the tail at
+   0.35 V. N2 fell to ground on release and the supply current reached 509 mA. The switch is
+   now at the drains.
+
+The loop could not follow the ramp from ground
+   With its gates near ground, FF3's tail sat at the loads' VGS, so the loop woke only at ss of
+   0.14 to 0.24 V and caught up at 35 to 45 mA. The FF3 pair's wells are tied to VIN, which
+   raises its VSG. Enabling the driver at fast_hot had drawn 1 A for the same reason (both
+   input pairs in triode with 8 to 16 mV across them, N2 resting at 0.39 V); the peak from EN
+   is now 21 to 27 mA, which is still above the 21 mA row.
+
 The first ringing measure read the recovery
    Peak-to-peak VOUT over the last 10 us after the second step read 1.02 mV at ff and 85 C,
    which was the monotonic recovery of the integrator. The bench now subtracts the change across
    the window, so that only ringing remains.
+
+Calibration sequence and mode changes
+-------------------------------------
+
+A warm re-enable left VOUT high
+   The soft-start was reset to 0 V and the driver met N2 at its calibration level. ss is now
+   held on a tap of its own at half of VOUT until two clocks after cal falls, and the driver is
+   enabled only then, with fb lifted 30 mV above ss in those two clocks.
+
+The re-enable's trim code differed from the first wake-up's
+   In tt sample 5 the first search found 14 and the re-enable 32. After 10 us with EN low the
+   bias block's vcn still held 0.50 V, so the start-up kick did not fire, the master current
+   crept up and bias_ok rose at half of it. Bit 5 was decided with N2 at 0.65 V, still falling
+   toward 0.42 V. The start-up detector now reads the master's copy and bias_ok passes a
+   qualification timer (Bias and current limiter, below).
+
+The limit state oscillated with the soft-start held on the output
+   To keep the amplifier from winding up during an overload, ss followed the divider tap
+   through 300 kohm while lim was low. With FF3 working near ground, the 15 mV that the hold
+   left between ss and fb kept N2 in its linear range (0.56 to 0.80 V at tt) instead of at its
+   floor, so the main loop stayed active beside the limit loop. The gate probe gave a margin of
+   -113 degrees at 10 MHz, and a 15 ohm load drew 34 mA with 53 mA peak to peak at tt. lim sat
+   at 1.09 to 1.13 V, across the hold's own detector threshold of 1.11 V. The hold was removed,
+   which brings the limit loop back to 57 to 63 degrees and leaves the overshoot after an
+   overload release open (35.8 to 68.7 mV).
+
+A kept trim code had no power-on reset
+   The code was kept through a loss of bias_ok and cleared only by EN, so a power-up with EN
+   tied high could skip the search with whatever the flops held. The code is now cleared with
+   the sequencer, and every start ends in a search on a qualified bias_ok.
 
 Supply current in shutdown
 --------------------------
@@ -140,6 +196,27 @@ The bias outputs moved 6 to 10% per volt at 1 MHz after cascoding
    device amplified charge through the core's positive feedback. The detector moved to the
    cascode bias, the cascodes are small, and the core's gate line carries 23 pF.
 
+bias_ok rose at VIN 0.8 V at fast_hot during a 100 us ramp
+   With the master still off, the comparator outputs floated up on the leakage of their lvt
+   loads, and the start-up detector on vcn had let go because vcn leaked up to 0.45 V. The
+   detector now reads the master's copy into 800 kohm, which the resistor holds low, and the
+   comparator outputs are held low while the kick runs.
+
+bias_ok rose at 1.71 V on a VIN ramp at tt
+   The detector on vcn released the kick with the master at a third of its current, and the
+   master crept up for 30 us. With the detector on the copy, bias_ok rises at 1.52 V.
+
+bias_ok glitched on enable
+   The master overshoots on the kick and dips when it lets go, and the current check followed.
+   bias_ok now rises only after its conditions have held for 1 to 3 us, through a timer that
+   is cleared at once.
+
+A short drew 1.3 times the trip
+   Below a VOUT of 0.8 V the sense cascode had no headroom, so the replica saw less VSD than
+   the main device, whose current near threshold depends strongly on VSD. A 160/0.35 cascode
+   and a 300/1 diode hold sense down to 0.63 V, which gives a ratio of 1.17 to 1.24 for a
+   5 ohm short, and the trip is set at 35 mA at tt.
+
 Comparator and trim DAC
 -----------------------
 
@@ -150,6 +227,10 @@ Decisions followed the previous decision
 -1 mV decisions failed at tt after the pair grew
    The turn-on kick moved the 0.5 pF input by 1.2 mV but the 2 pF reference by only 0.3 mV. The
    reference now enters through 200 kohm and 0.59 pF inside the comparator.
+
+The comparator drew 147 nA with EN low at ff and 85 C
+   The off 0.84/0.15 PMOS devices of its NAND latch and detect gate leaked 37 nA each. They are
+   0.42/0.5 now.
 
 Calibration logic
 -----------------

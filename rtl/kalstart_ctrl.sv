@@ -24,7 +24,6 @@ module kalstart_ctrl (
     logic [2:0] count;
     logic [2:0] index;
     logic       decide;
-    logic       valid;
     logic       gate;
     logic       gclk;
 
@@ -49,8 +48,7 @@ module kalstart_ctrl (
 
     // sequencer
     // A loss of bias_ok returns to SETTLE with the amplifier held and the soft-start at
-    // the output. A code found since en rose is kept through it, so the restart skips the
-    // search that the supply, still recovering, would spoil.
+    // the output.
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
             state    <= SETTLE;
@@ -64,12 +62,8 @@ module kalstart_ctrl (
             case (state)
                 SETTLE: begin
                     count <= count + 3'd1;
-                    if (count == SETTLE_CLOCKS - 3'd1) begin
-                        if (valid)
-                            state <= DONE;
-                        else
-                            state <= SEARCH;
-                    end
+                    if (count == SETTLE_CLOCKS - 3'd1)
+                        state <= SEARCH;
                 end
 
                 SEARCH: begin
@@ -105,22 +99,16 @@ module kalstart_ctrl (
         end
 
     // sar register
-    // Cleared by en alone. A search cut short by a loss of bias_ok starts again from the
-    // middle code.
-    always_ff @(posedge gclk or negedge en)
-        if (!en) begin
-            trim  <= 6'b100000;
-            valid <= 1'b0;
-        end else if (rst_n) begin
-            if (state == SETTLE && count == SETTLE_CLOCKS - 3'd1 && !valid)
-                trim <= 6'b100000;
-            if (state == SEARCH && decide) begin
-                trim[index] <= cmp;
-                if (index == 3'd0)
-                    valid <= 1'b1;
-                else
-                    trim[index - 3'd1] <= 1'b1;
-            end
+    // Cleared with the sequencer, so a power-up with en tied high and a loss of bias_ok both
+    // end in a new search; bias_ok is qualified in the bias block, so the search starts on a
+    // settled bias.
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n)
+            trim <= 6'b100000;
+        else if (state == SEARCH && decide) begin
+            trim[index] <= cmp;
+            if (index != 3'd0)
+                trim[index - 3'd1] <= 1'b1;
         end
 
     // The strobe rises half a clock into the decision clock, so N2 has 750 ns to settle on
