@@ -37,18 +37,21 @@ wake: setup ctrl
 # long runs outside CI; each leaves its printout in build/records
 
 # mismatch samples of the wake-up and the limit at the slow and fast corners
+# a missed row is recorded like a met one, and the target fails at the end
 samples-corners: setup ctrl
 	mkdir -p $(RECORDS)
+	status=0; \
 	$(SIGNOFF) sim signoff/kalstart.toml wake --corner slow_cold,fast_hot --samples 8 \
-		--out $(RECORDS)/wake_samples | tee $(RECORDS)/wake_samples.txt
+		--out $(RECORDS)/wake_samples | tee $(RECORDS)/wake_samples.txt || status=1; \
 	$(SIGNOFF) sim signoff/kalstart.toml limit --corner slow_cold,fast_hot --samples 8 --at temp=-20,85 \
-		--out $(RECORDS)/limit_samples | tee $(RECORDS)/limit_samples.txt
+		--out $(RECORDS)/limit_samples | tee $(RECORDS)/limit_samples.txt || status=1; \
+	exit $$status
 
 # each block's short bench at the crossings of process, supply, temperature and passives
 crossings: setup ctrl
 	mkdir -p $(RECORDS)
 	$(SIGNOFF) sim benches/crossings.toml bias comparator limiter_block trim_dac_block \
-		loop dropout limit iq psrr loops --corner $(CROSSINGS) --out $(RECORDS)/crossings \
+		loop dropout limit iq psrr loops --corner $(CROSSINGS) --samples 0 --out $(RECORDS)/crossings \
 		| tee $(RECORDS)/crossings.txt
 
 # the loop table of the design description, from the loop bench at the three corners

@@ -2,12 +2,12 @@ Design
 ======
 
 kalstart regulates 1.2 V from a 1.62 to 1.98 V supply with a PMOS pass device driven by a
-two-stage error amplifier through a source follower. Every figure on this page comes from the
-schematic. Loop figures are those of the loop bench in the CI sign-off run reported in the
-README; block figures come from the block benches in benches/ and from DC sweeps of the single
-device, run while designing. The divider halves VOUT, so the loop holds
-fb at the 0.6 V reference. Every enable starts with a search of the amplifier's offset trim, then
-a soft-start ramp brings VOUT up, and the clock stops.
+two-stage error amplifier through a source follower. The divider halves VOUT, so the loop holds
+fb at the 0.6 V reference. Every enable starts with a search of the amplifier's offset trim,
+then a soft-start ramp brings VOUT up from wherever it is, and the clock stops. Every figure on
+this page comes from the schematic. Row figures are those of the sign-off run reported in the
+README; the loop table, the corner samples and the crossings come from the make targets named
+with them, run on the same netlists.
 
 Blocks
 ------
@@ -22,21 +22,23 @@ Blocks
    * - pass_device
      - vin gate vout sense
      - pfet_01v8, 1600 fingers of 4/0.18 um (6.4 mm), and a 16-finger replica at ratio 100.
-       20 mA at 0.2 V across it needs the gate at 0.31 V at ss and -20 C.
    * - error_amp
      - vin vss ref ss fb vout out ibias trimp trimn cal
      - Two stages and three feedforward paths (below). In calibration the divider tap is cut
-       from the fb gate, the gate is tied to ref, the soft-start input is held off, C_M and C_F
-       open, and 0.5 pF is switched onto N2 against the comparator's kickback.
+       from the fb gate, the gate is tied to ref, the soft-start devices are cut at their
+       drains, the opened plates of C_M and C_F are held at VIN, and 0.5 pF is switched onto N2
+       against the comparator's kickback.
    * - gate_driver
      - vin vss in gate ibias en lim
-     - lvt source follower (200/0.35 um, well at its source) with a 20 uA pull-up, and a
-       pull-down that engages only when N2 reaches ground, for dropout. Every pull-down current
-       passes the enable device and the NMOS on ``lim``.
+     - lvt source follower (200/0.35 um, well at its source) with an 11 to 22 uA pull-up, and a
+       dead-zone dropout pull-down that conducts only once N2 falls below about 115 mV. Every
+       pull-down current passes a slow enable device and the NMOS on ``lim``.
    * - current_limiter
-     - vin vss sense vout vref ibias lim ss ss_rst en
+     - vin vss sense vout vref ibias lim ss ss_rst en fb cal, and two probe pairs
      - The replica current is cascoded at VOUT, mirrored 10:1 and compared with VREF across
-       R_lim. The soft-start current is VREF over R_ss, of the same resistor kind, into 5 pF.
+       16 kohm. The soft-start current is VREF over R_ss, of the same resistor kind, into 5 pF.
+       While ``ss_rst`` is high, ss is held on a tap of VOUT, so the ramp starts from the
+       present output. The two local loops are broken at probe pairs that the level above joins.
    * - cal_comparator
      - vin vss inp inn clk q
      - StrongARM with an lvt PMOS pair and a NAND latch; no static current.
@@ -45,8 +47,9 @@ Blocks
      - Offset-binary current steering into the first-stage loads, 15.6 nA units.
    * - bias
      - vin vss en bias_ok ib_amp ib_drv ib_lim ib_dac vref
-     - Cascoded constant-gm current in weak inversion with a start-up. bias_ok needs the master
-       current above half its value and VIN above 1.49 V, and falls again only below 1.30 V.
+     - Cascoded constant-gm current in weak inversion with a start-up that reads the master's
+       copy. bias_ok needs the master current above half its value and VIN above 1.49 V, holds
+       for 1 to 3 us before it rises, and falls at once below 1.30 V.
    * - divider, vin_decap
      - vout fb vss; vin vss
      - Two 150 kohm res_high_po halves in a common-centroid string; 110 pF MOS capacitor with
@@ -56,7 +59,9 @@ Calibration sequence
 --------------------
 
 The logic holds everything in reset while EN is low or bias_ok, synchronised through two flops,
-is low. The counts below start at the clock edge on which the synchronised bias_ok rises.
+is low. The reset clears the trim code too, so a power-up with EN high and a loss of bias_ok
+both end in a new search. The counts below start at the clock edge on which the synchronised
+bias_ok rises.
 
 .. list-table::
    :header-rows: 1
@@ -67,46 +72,146 @@ is low. The counts below start at the clock edge on which the synchronised bias_
      - Action
    * - settle
      - 0 to 6
-     - cal high, the gate held at VIN, the amplifier's bias and trim settling
+     - cal and ss_rst high, the gate held at VIN, ss held on the output tap
    * - search
      - 6 to 18
-     - two clocks a bit, MSB first; the trial bit is set on the first edge, and the strobe
-       rises half a clock into the second clock, so N2 has 750 ns before the comparator decides
+     - two clocks a bit, MSB first; the strobe rises half a clock into the second clock, so N2
+       has 750 ns before the comparator decides
    * - done
      - 18 to 19
-     - ss_rst high for one clock, trim frozen
+     - trim frozen, cal falls
+   * - release
+     - 19 to 21
+     - the amplifier takes N2 to VIN while 400 nA into the divider tap lifts fb 30 mV above ss
    * - ramp
-     - from 19
-     - cal low, CAL_DONE high, the logic's clock gated off
+     - from 21
+     - ss_rst falls, the driver is enabled, ss ramps at about 10 mV/us, CAL_DONE rises and the
+       logic's clock is gated off
 
 The search keeps a bit when the comparator finds N2 above VREF, because a higher code lowers N2.
 
 Loop and compensation
 ---------------------
 
-The 1 uF output capacitor integrates the pass device's current at every load, so a loop that
-crosses unity near 1 MHz at 20 mA needs a gain from fb to the gate that stays flat up to a few
-megahertz. That gain comes from FF3, a transconductor from fb straight into N2, whose load is a
-400 kohm resistor to VIN. N2 has about 0.3 pF, so FF3 gives a flat gain of about 50 up to 1.5 MHz,
-and the loop crosses at 725 kHz at 20 mA and 6.7 kHz at 0.1 mA at tt.
+The 1 uF output capacitor integrates the pass device's current at every load, so the loop needs
+a gain from fb to the gate that stays flat up to a few megahertz. That gain comes from FF3, a
+transconductor from fb straight into N2, whose load is a 400 kohm resistor to VIN. Its pair's
+wells are tied to VIN, so it keeps working with its gates near ground at the start of the ramp.
 
 The main path provides the DC gain. The first stage's load currents reach N1 divided by 9, and
-C_M (10 pF) from VOUT to N1 makes N1 an integrator, whose output is a degenerated second stage
-into N2. The integrator's gain meets the FF3 path below the light-load crossover, which places
-the left-half-plane zero of the TFF technique. FF1 and FF2 are a push-pull pair from fb into N3,
-which is coupled to N2 through C_F and adds gain only at high frequency.
+C_M (10 pF, eight MIM units) from VOUT to N1 makes N1 an integrator. Stage two is a degenerated
+lvt stage (75 kohm) into N2 against a 7 uA sink, so it keeps range with N2 down to 0.14 V, which
+N2 reaches at ss, -20 C, 1.62 V and 20 mA. The integrator meets the FF3 path below the
+light-load crossover, which places the left-half-plane zero of the TFF technique. FF1 and FF2
+are a push-pull pair from fb into N3, which is coupled to N2 through C_F and adds gain only at
+high frequency.
 
-The follower's gate pole lies near 10 MHz. Because R2 returns N2 to VIN, the gate follows VIN at
-100 kHz, so the pass device sees little of the supply ripple.
+The dropout pull-down's detector and reference are matched devices on one tail. A sink of a
+quarter of the tail takes the detector's share first, so the pull-down carries no current in
+regulation (at most 5 nA, at ff and 85 C) and only the excess below about 115 mV of N2 is
+mirrored 40 times onto the gate.
+
+The table gives the crossover, the phase margin at the probe with the lower margin, and the
+poles and zeros within a decade of the crossover, fitted to the loop bench's double-injection
+probes. A pair of a pole and a zero close together is a doublet.
+
+.. include:: loop_table.rst
+
+Accuracy budget
+---------------
+
+The output error is held to 15 mV. The contributions below are at VOUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Contribution
+     - Size
+     - Source
+   * - systematic, nominal devices
+     - see ``output_accuracy_corners``
+     - wake, every corner, after settling
+   * - untrimmed mismatch of the boost units and the pb diode
+     - about 3.5 mV sigma
+     - hand estimate from the kit's mismatch coefficients (finding R2 of the design review)
+   * - divider ratio
+     - about 1.2 mV sigma
+     - hand estimate, res_high_po units of 55 um2
+   * - trim step, half an LSB
+     - about 0.6 mV
+     - the LSB is about 1.2 mV at VOUT
+   * - noise at the comparator's input
+     - under 0.1 mV
+     - ``cal_noise`` bench: 13.9 mV rms at N2 against a step of 195 mV a code at tt, so
+       0.07 of a code. This is an estimate from .noise of the amplifier at its calibration
+       operating point, because ngspice has no periodic noise analysis, and it leaves out the
+       latch's own noise, which the amplifier's gain divides.
+   * - settling at the read points
+     - see ``wake_settling``
+     - wake, change over the last 10 us of each hold
+
+Every sample together is judged by ``output_accuracy`` on 8 samples at tt.
+
+Corner samples
+--------------
+
+``make samples-corners`` runs the wake-up and the limit with eight mismatch samples at slow_cold
+and fast_hot, the limit at -20 and 85 C. CI samples the typical corner only.
+
+.. include:: corner_samples.rst
+
+Crossings
+---------
+
+``make crossings`` runs each block's short bench once at the crossings of the specification's
+ranges: ss at 1.62 V and -20 C with resistors and capacitors low (ss_cold_low), ff at 1.62 V and
+85 C (ff_hot_lowvin), and ff at 1.98 V and -20 C with resistors and capacitors high
+(ff_cold_high).
+
+.. include:: crossings.rst
+
+Shutdown current
+----------------
+
+With EN low every bias is off and the gate is held at VIN. The supply current at ff, 1.98 V
+and 85 C, broken down from the current of each block's VIN connection in a transient of the
+shutdown bench run while designing, is below. The pass device's own leakage with its gate at VIN
+dominates, so the 200 nA of the stretch row is out of reach without a gate above VIN or a longer
+channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Block
+     - nA
+   * - pass device
+     - 841
+   * - error amplifier
+     - 111
+   * - current limiter
+     - 28
+   * - bias
+     - 6
+   * - logic buffers
+     - 2
+   * - comparator, driver and trim DAC
+     - under 1
+   * - total
+     - 989
 
 Differences from the plan
 -------------------------
 
-* The loop does not cross at 1.5 to 2 MHz at 20 mA. At the quiescent current of the budget the
-  flat gain is limited by the GBW available at N2, and 725 kHz with 68 degrees of margin at tt
-  meets the load-step and PSRR rows.
-* The main path is divided by 9 into N1, and the last part of the soft-start's settling is set by
-  the integrator. At the typical corner VOUT is within 1% 105 us after EN.
+* The loop crosses at 0.3 to 0.7 MHz at 20 mA rather than 1.5 to 2 MHz. At the quiescent current
+  of the budget the flat gain is limited by the GBW available at N2.
 * The pass device is 6.4 mm at l = 0.18 um rather than 2 to 3 mm at 0.15 um, because the
   follower cannot take the gate below about 0.5 V at ss and -20 C and the shorter device leaks
   more than the 0.1 mA minimum load at ff and 85 C.
+* The trim range is about +-20 mV at the input rather than +-10 mV, because gm1 is 43 to 58 uS
+  with the 40/2 um input pair.
+* The soft-start starts from the present output rather than from 0 V, and the driver is enabled
+  two clocks after calibration ends.
+* The current limit trips at 31.7 to 39.7 mA on nominal devices rather than near 39 mA, because a
+  5 ohm short draws 1.2 times the trip.
