@@ -176,7 +176,8 @@ Shutdown current
 
 With EN low every bias is off and the gate is held at VIN. The supply current at ff, 1.98 V
 and 85 C, broken down from the current of each block's VIN connection in a transient of the
-shutdown bench run while designing, is below. The pass device's own leakage with its gate at VIN
+shutdown bench run while designing, is below. The sign-off run, after later changes to the
+limiter, reads 941 nA. The pass device's own leakage with its gate at VIN
 dominates, so the 200 nA of the stretch row is out of reach without a gate above VIN or a longer
 channel.
 

@@ -99,6 +99,15 @@ The trim code at slow_cold was 11 codes below the DC search's
    must move n1 over about 0.6 V. The strobe now rises half a clock into each decision clock,
    which gives 750 ns, and the code stayed two above the DC search's; that case stays open.
 
+Enable to 1% took 123.6 us at slow_cold
+   In the wake at slow_cold the ramp starts 17 us after EN (bias start-up, the 1 to 3 us
+   qualification of bias_ok, the synchroniser and 21 clocks), VOUT leaves 0 V only 15 us later
+   with ss at 0.12 V, because the input pairs barely work below about 0.1 V and n1 slews down
+   from VIN, where the C_M plate was held, and VOUT then trails twice ss by about 0.25 V and
+   ends in the slow tail of the integrator meeting FF3. A soft-start current 10% higher gave
+   122.5 us at slow_cold and raised the peak supply current at fast_hot from 26.6 to 29.4 mA, so
+   it was not kept. This case is open.
+
 The soft-start input kicked ss on release
    The soft-start input was held at VIN in calibration and switched onto ss when calibration
    ended, which lifted ss by 75 mV. The soft-start devices now stay on ss and are cut at their

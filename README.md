@@ -38,29 +38,41 @@ the row asks for them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1197.5 mV | tt | met |
-| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1190.8 mV | slow_cold | met |
-| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V | at most 15 mV | 19.2 mV | tt, mismatch sample 3 | missed |
-| enable to output within 1% | at most 120 us | 117.1 us | slow_cold | met |
-| load-step undershoot, 0.1 to 20 mA | at most 30 mV | 19.5 mV | slow_cold | met |
-| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 7.7 mV | fast_hot | met |
-| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 38.2 deg | slow_cold, 20 mA | missed |
-| PSRR at 100 kHz and 20 mA | at least 30 dB | 36.2 dB | slow_cold | met |
-| dropout at 20 mA, -20 and 85 C | at most 200 mV | 159.7 mV | fast_hot, -20 C | met |
-| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 30.4 mA | tt, 85 C, sample 2 | met |
-| quiescent current | at most 120 uA | 96.7 uA | tt | met |
-| limit loop phase margin | at least 45 deg | 58.2 deg | fast_hot | met |
+| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1198.8 mV | tt | met |
+| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1198.0 mV | slow_cold | met |
+| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V, eight samples | at most 15 mV | 10.0 mV | tt, sample 7 | met |
+| the same, nominal devices | at most 15 mV | 7.1 mV | slow_cold | met |
+| enable to output within 1% | at most 120 us | 123.6 us | slow_cold | missed |
+| load-step undershoot, 0.1 to 20 mA | at most 30 mV | 19.2 mV | fast_hot | met |
+| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 5.8 mV | fast_hot | met |
+| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 54.7 deg | fast_hot, 0.1 mA | met |
+| PSRR at 100 kHz and 20 mA | at least 30 dB | 25.4 dB | slow_cold | missed |
+| dropout at 20 mA, -20 and 85 C | at most 200 mV | 154.5 mV | slow_cold, -20 C | met |
+| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 31.9 mA | tt, 85 C, sample 4 | met |
+| the same, nominal devices | 30 to 50 mA | 31.7 mA | slow_cold, 85 C | met |
+| quiescent current | at most 120 uA | 105.6 uA | tt | met |
+| limit loop phase margin | at least 45 deg | 57.3 deg | fast_hot | met |
+| local loops' phase margin | at least 45 deg | 69.2 deg | fast_hot | met |
 | bias start-up during a 1 ms ramp | at least 0.1 uA | 1.47 uA | slow_cold | met |
-| shutdown current at 85 C (stretch) | at most 200 nA | 1140 nA | fast_hot | missed |
-| line regulation at 20 mA (stretch) | at most 2 mV/V | 5.9 mV/V | fast_hot | missed |
+| shutdown current at 85 C (stretch) | at most 200 nA | 941 nA | fast_hot | missed |
+| line regulation at 20 mA (stretch) | at most 2 mV/V | 12.3 mV/V | fast_hot | missed |
 
 The behavioural model's agreement and the logic's bench, reset test and flow are not built, so
-their rows are not measured. The project adds rows of its own for the design review: the logic's
-trim code against a DC search of the same sample (at most 1 code; 2 at slow_cold, missed), a warm
-re-enable's code (0), the wake-up's time points (at most 120,000; 30,066), a second load step
-20 us after the release (13.3 mV), ringing after the load steps (at most 1 mV; below 0.001 mV), the current 50 us
-after a 5 ohm short (47.2 mA), and bias_ok at VIN 1.39 V during the dropout sweep (high). Every
-miss stands in `signoff/pending` with its figure, and the failure notes record what was tried.
+their rows are not measured. The project adds rows of its own for the design review. Met: the
+dropout pull-down's current in regulation (at most 0.1 uA; 5 nA), a warm re-enable's code (0
+codes from the first), the codes' distance from the ends of the range (at least 24), the time
+back to 1% after a warm re-enable (25.7 us), the wake-up's time points (16,000), the second load
+step (11.9 mV), ringing (below 0.001 mV), the current after a 5 ohm short (44.7 mA), bias_ok at
+VIN 1.39 V, the error after a brownout (9.9 mV), CAL_DONE after every mode change, bias_ok on
+power-up ramps (first high at 1.50 to 1.62 V, one edge) and its thresholds (1.49 to 1.50 V rising,
+1.29 to 1.30 V falling), the bias current (1.47 to 2.68 uA), the operating points of the
+quiescent-current, PSRR and local-loop benches, and the comparator's decisions at 1 mV and at a
+1.34 V supply. Missed: the logic's code against the DC search (2 codes at slow_cold), settledness
+(2.5 mV over 10 us against 0.5 mV), the peak supply current from EN (26.6 mA against 21 mA), the
+error after a warm re-enable (21.2 mV), the error, time and settledness after the mode changes
+(42.7 mV, 121.3 us, 1.3 mV), the overshoot after an overload release (68.8 mV against 30 mV), and
+the code after a power-up with EN high (4 codes). Every miss stands in `signoff/pending` with its
+figure and cause, and the failure notes and the design review record what was tried.
 
 ## Commands
 
@@ -78,15 +90,21 @@ The tests, the measurement code's unit tests and then the whole sign-off run:
 make test
 ```
 
+Three longer runs stay outside CI and leave their printouts in `build/records`:
+`make samples-corners` (the wake-up and the limit with eight mismatch samples at slow_cold and
+fast_hot), `make crossings` (each block's short bench at the crossings of process, supply,
+temperature and passives) and `make loop-table` (the loop table of the design description). Their
+results are recorded in [doc/design.rst](doc/design.rst).
+
 Both install the Python packages of `requirements.txt` and build the logic for d_cosim first.
 They need ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and the
 sign-off command `signoff`, which this project does not contain and which must be installed on
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on this machine's 8 cores took 10.7 minutes of wall time and 75 CPU minutes
-(74 user, 1 system), and its sign-off run ends with `SIGNOFF OPEN`. One wake-up run takes about
-2.7 CPU minutes and 30,000 time points.
+One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 16.2
+minutes of wall time and 123 CPU minutes (122 user, 1 system), and its sign-off run ends with
+`SIGNOFF OPEN`. One wake-up run takes 1.7 to 3.5 CPU minutes and about 16,000 time points.
 
 ## Files
 
