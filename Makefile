@@ -30,9 +30,11 @@ test: setup ctrl
 	$(SIGNOFF) run signoff/kalstart.toml
 
 # the whole circuit with its logic at the typical corner, and the plot in doc/
+# the plot is drawn from a run whose rows missed too, and the miss is reported after it
 wake: setup ctrl
-	$(SIGNOFF) sim signoff/kalstart.toml wake --corner tt --samples 0
-	$(PYTHON) benches/plot_wake.py $(WAKE_RUN)/wake_wave.txt doc/wake_tt.png
+	status=0; \
+	$(SIGNOFF) sim signoff/kalstart.toml wake --corner tt --samples 0 || status=1; \
+	$(PYTHON) benches/plot_wake.py $(WAKE_RUN)/wake_wave.txt doc/wake_tt.png && exit $$status
 
 # long runs outside CI; each leaves its printout in build/records
 
