@@ -35,3 +35,33 @@ The wake-up with eight samples, from ``make samples-corners`` on the schematic:
 The misses are those of the typical corner's rows (startup_time, rewake_error, wake_inrush,
 wake_settling), larger at slow_cold, and one sample's output error of 15.2 mV at slow_cold, which
 the pending list carries.
+
+The limit with eight samples at both temperature ends, from the same target:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Trip
+     - 5 ohm short
+     - Limit loop margin
+   * - slow_cold, -20 C
+     - 31.8 to 35.9 mA
+     - 39.7 to 44.3 mA
+     - 51.3 to 62.4 deg
+   * - slow_cold, 85 C
+     - 29.5 to 33.4 mA, two samples missed
+     - 34.7 to 39.1 mA
+     - 55.5 to 64.1 deg
+   * - fast_hot, -20 C
+     - 36.9 to 41.1 mA
+     - 45.9 to 50.5 mA, one sample over 50 mA
+     - 42.4 to 62.0 deg, one sample under 45 deg
+   * - fast_hot, 85 C
+     - 35.8 to 40.2 mA
+     - 42.0 to 46.7 mA
+     - 49.0 to 61.0 deg
+
+The trip is centred low because a 5 ohm short draws 1.2 times it, so neither end has room for
+the replica's mismatch at the extreme corners.
