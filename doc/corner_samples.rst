@@ -8,33 +8,35 @@ The wake-up with eight samples, from ``make samples-corners`` on the schematic:
      - slow_cold
      - fast_hot
    * - output error after calibration (``vout_error_mV``)
-     - 5.5 to 15.2 mV, sample 7 missed
-     - 4.4 to 9.3 mV
+     - 6.5 to 16.6 mV, sample 7 missed
+     - 1.7 to 9.2 mV
    * - raw offset at VOUT (``raw_offset_mV``)
-     - 0.6 to 8.7 mV
-     - -0.3 to 8.8 mV
+     - -0.4 to 7.8 mV
+     - -0.6 to 7.0 mV
    * - trim code
      - 19 to 25
-     - 28 to 31
+     - 26 to 31
    * - logic's code against the DC search
      - 0 to 1
-     - 0 to 1
+     - 0
    * - enable to 1% (``t_ready_us``)
-     - 123.0 to 151.4 us, all missed
-     - 83.1 to 87.0 us
+     - 105.8 to 122.5 us, over 120 us in the slowest sample
+     - 91.1 to 99.3 us
    * - error after a warm re-enable (``rewake_peak_mV``)
-     - 18.0 to 27.4 mV, all missed
-     - 4.7 to 13.8 mV
+     - 8.6 to 17.4 mV, sample 7 missed
+     - 4.7 to 13.9 mV
    * - peak supply current from EN (``peak_supply_mA``)
-     - 18.3 to 19.1 mA
-     - 25.8 to 27.6 mA, all missed
+     - 15.8 to 17.2 mA
+     - 18.9 to 20.1 mA
    * - settledness (``settle_mV``)
-     - 0.56 to 1.02 mV, all missed
-     - 0.77 to 1.84 mV, all missed
+     - 0.32 to 0.43 mV
+     - 0.55 to 1.51 mV, all missed
 
-The misses are those of the typical corner's rows (startup_time, rewake_error, wake_inrush,
-wake_settling), larger at slow_cold, and one sample's output error of 15.2 mV at slow_cold, which
-the pending list carries.
+At fast_hot the settledness misses in every sample, as on nominal devices: after the 0.36 V
+supply step N1 moves at the integrator's pace. Sample 7 at slow_cold has the largest raw offset
+of the draw; its calibrated output is 16.6 mV off and its re-enable 17.4 mV, the part of its
+offset that the search does not see (finding R2 of the design review). The pending list carries
+these misses.
 
 The limit with eight samples at both temperature ends, from the same target:
 
@@ -47,21 +49,21 @@ The limit with eight samples at both temperature ends, from the same target:
      - 5 ohm short
      - Limit loop margin
    * - slow_cold, -20 C
-     - 31.8 to 35.9 mA
-     - 39.7 to 44.3 mA
-     - 51.3 to 62.4 deg
+     - 31.9 to 35.7 mA
+     - 39.8 to 43.7 mA
+     - 57.2 to 61.5 deg
    * - slow_cold, 85 C
-     - 29.5 to 33.4 mA, two samples missed
-     - 34.7 to 39.1 mA
-     - 55.5 to 64.1 deg
+     - 28.8 to 32.5 mA, two samples missed
+     - 34.6 to 38.1 mA
+     - 58.7 to 62.2 deg
    * - fast_hot, -20 C
-     - 36.9 to 41.1 mA
-     - 45.9 to 50.5 mA, one sample over 50 mA
-     - 42.4 to 62.0 deg, one sample under 45 deg
+     - 35.5 to 39.6 mA
+     - 46.0 to 50.2 mA, one sample over 50 mA
+     - 49.8 to 59.4 deg
    * - fast_hot, 85 C
-     - 35.8 to 40.2 mA
-     - 42.0 to 46.7 mA
-     - 49.0 to 61.0 deg
+     - 33.7 to 37.1 mA
+     - 42.1 to 45.8 mA
+     - 51.2 to 58.1 deg
 
 The trip is centred low because a 5 ohm short draws 1.2 times it, so neither end has room for
 the replica's mismatch at the extreme corners.

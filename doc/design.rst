@@ -23,20 +23,23 @@ Blocks
      - vin gate vout sense
      - pfet_01v8, 1600 fingers of 4/0.18 um (6.4 mm), and a 16-finger replica at ratio 100.
    * - error_amp
-     - vin vss ref ss fb vout out ibias trimp trimn cal
+     - vin vss ref ss fb vout out ibias trimp trimn cal ramp lim
      - Two stages and three feedforward paths (below). In calibration the divider tap is cut
        from the fb gate, the gate is tied to ref, the soft-start devices are cut at their
-       drains, the opened plates of C_M and C_F are held at VIN, and 0.5 pF is switched onto N2
-       against the comparator's kickback.
+       drains, the opened plate of C_M is held at the light-load gate of a 1/1600 copy of the
+       pass device and that of C_F at VIN, and 0.5 pF is switched onto N2 against the
+       comparator's kickback. During the ramp the current on ``ramp`` is taken out of N1, and
+       while the limiter pulls ``lim`` down both N1 currents are cut.
    * - gate_driver
      - vin vss in gate ibias en lim
      - lvt source follower (200/0.35 um, well at its source) with an 11 to 22 uA pull-up, and a
        dead-zone dropout pull-down that conducts only once N2 falls below about 115 mV. Every
        pull-down current passes a slow enable device and the NMOS on ``lim``.
    * - current_limiter
-     - vin vss sense vout vref ibias lim ss ss_rst en fb cal, and two probe pairs
+     - vin vss sense vout vref ibias lim ss ss_rst en fb cal, two probe pairs, ramp
      - The replica current is cascoded at VOUT, mirrored 10:1 and compared with VREF across
-       16 kohm. The soft-start current is VREF over R_ss, of the same resistor kind, into 5 pF.
+       16 kohm. The soft-start current is VREF over R_ss, of the same resistor kind, into about
+       6 pF of lvt PMOS gates, and three copies of it leave on ``ramp`` while ss is below vref.
        While ``ss_rst`` is high, ss is held on a tap of VOUT, so the ramp starts from the
        present output. The two local loops are broken at probe pairs that the level above joins.
    * - cal_comparator
@@ -74,21 +77,31 @@ bias_ok rises.
      - 0 to 6
      - cal and ss_rst high, the gate held at VIN, ss held on the output tap
    * - search
-     - 6 to 18
-     - two clocks a bit, MSB first; the strobe rises half a clock into the second clock, so N2
-       has 750 ns before the comparator decides
+     - 6 to 24
+     - three clocks a bit, MSB first; the strobe rises half a clock into the third clock, so
+       N2 has 1250 ns before the comparator decides
    * - done
-     - 18 to 19
+     - 24 to 25
      - trim frozen, cal falls
    * - release
-     - 19 to 21
-     - the amplifier takes N2 to VIN while 400 nA into the divider tap lifts fb 30 mV above ss
+     - 25 to 27
+     - the amplifier takes N2 towards VIN while 400 nA into the divider tap lifts fb 30 mV
+       above ss
    * - ramp
-     - from 21
-     - ss_rst falls, the driver is enabled, ss ramps at about 10 mV/us, CAL_DONE rises and the
-       logic's clock is gated off
+     - from 27
+     - ss_rst falls, the driver is enabled, ss ramps at 8.5 to 10 mV/us over the corners,
+       CAL_DONE rises and the logic's clock is gated off
 
 The search keeps a bit when the comparator finds N2 above VREF, because a higher code lowers N2.
+
+Three things make the ramp start at once and end without a tail. In calibration the opened
+plate of C_M is held at the gate that a 1/1600 copy of the pass device needs for 1.6 mA, so on
+release N1 starts within 0.1 V above and 0.25 V below its light-load value at every corner,
+and the driver meets a gate near the light-load one. The soft-start devices are the fb devices'
+twins, so fb follows ss without offset. During the ramp C_M carries 10 pF times the output's
+slope into N1; the limiter feeds three copies of the ramp current, 2 C_M / C_ss of it, through
+a pair of ss against vref to a mirror that takes the same current out of N1, so the integrator
+does not wind up, and the pair fades them out as ss passes vref.
 
 Loop and compensation
 ---------------------
@@ -105,6 +118,11 @@ N2 reaches at ss, -20 C, 1.62 V and 20 mA. The integrator meets the FF3 path bel
 light-load crossover, which places the left-half-plane zero of the TFF technique. FF1 and FF2
 are a push-pull pair from fb into N3, which is coupled to N2 through C_F and adds gain only at
 high frequency.
+
+While the current limiter holds the gate, an inverter on ``lim`` cuts both currents into N1, so
+the integrator rides on C_M with VOUT instead of winding down, and after an overload it comes
+back with VOUT to where it was before; the main loop then meets the release as an ordinary load
+step.
 
 The dropout pull-down's detector and reference are matched devices on one tail. A sink of a
 quarter of the tail takes the detector's share first, so the pull-down carries no current in
@@ -214,5 +232,8 @@ Differences from the plan
   with the 40/2 um input pair.
 * The soft-start starts from the present output rather than from 0 V, and the driver is enabled
   two clocks after calibration ends.
+* Each search trial takes three clocks rather than two, so the search lasts 18 clocks.
+* The soft-start capacitor is made of lvt PMOS gates rather than MIM, because the MIM corner
+  moves with the resistor's and spread the ramp 1.5 times over the corners.
 * The current limit trips at 31.7 to 39.7 mA on nominal devices rather than near 39 mA, because a
   5 ohm short draws 1.2 times the trip.

@@ -50,9 +50,9 @@ Findings on the plan
      - bias_ok (master current above half and VIN above 1.5 V) holds the logic in reset through
        a two-flop synchroniser, and settle counts from there.
      - wake: ``code_diff`` against the DC search's code for the same sample, row
-       ``trim_agreement``; 1 at tt, 0 at fast_hot and 2 at slow_cold, which is open. The logic
-       bench case and the wake during a VIN ramp with EN high are not built; the logic's bench
-       is on the pending list.
+       ``trim_agreement``. modes: power-up on 10 and 100 us VIN ramps with EN high (rows
+       ``powerup_code_fast``, ``powerup_code_slow``). The logic's own bench is on the pending
+       list.
    * - 5
      - A single-finger replica puts the trip outside 30 to 50 mA.
      - serious
@@ -64,12 +64,8 @@ Findings on the plan
      - FF3 saturates during the soft-start ramp and the output rises at the current limit.
      - serious
      - FF3, and FF1 with FF2, follow the lower of ref and ss, like the main pair.
-     - wake prints ``peak_pass_mA`` during the ramp, compared here with the limit bench's trip
-       at the same corner, both from the CI sign-off run. The case is open: the peak is 39.1 mA
-       at tt (trip 34.3 mA), 25.5 mA at slow_cold (trip 32.8 mA) and 80.6 mA at fast_hot (trip
-       37.5 mA), all above 0.7 of the trip. The peak comes when the driver is enabled at the end
-       of calibration, before the ramp, because N2 still sits near VREF and the follower takes
-       the gate down at once.
+     - wake ``peak_supply_mA`` from EN to ready (row ``wake_inrush``, at most 21 mA, 0.7 of the
+       lowest trip allowed). The enable spike of the first cut is gone (finding 12).
    * - 7
      - The PSRR estimate used half the pass device's gm.
      - serious
@@ -157,15 +153,17 @@ Findings on the first cut
      - Wake at tt: the driver meets N2 at its calibration level and the opened plates of C_M and
        C_F float, so the supply current reaches 282 mA when calibration ends.
      - blocking
-     - Opened plates held at VIN, soft-start devices cut at their drains, FF3 wells at VIN, cal
-       released two clocks before ss_rst and the driver enabled from ss_rst, with fb lifted 30 mV
-       above ss in between. The enable spike is gone. Open: the ramp itself draws 21 to 27 mA.
-     - wake ``peak_supply_mA`` from EN to ready (row ``wake_inrush``, at most 21 mA), pending.
+     - C_M's opened plate held at the light-load gate of a 1/1600 copy of the pass device and
+       C_F's at VIN, soft-start devices cut at their drains, FF3 wells at VIN, cal released two
+       clocks before ss_rst and the driver enabled from ss_rst, with fb lifted 30 mV above ss in
+       between. The soft-start capacitor is lvt PMOS gates, whose corner does not add to the
+       resistor's, so the ramp draws 16 to 20 mA over the corners.
+     - wake ``peak_supply_mA`` from EN to ready (row ``wake_inrush``, at most 21 mA).
    * - 13
      - A warm re-enable pushes VOUT 26 to 79 mV high, and the re-wake code differs by up to 18.
      - blocking
      - ss is held on a switched tap of VOUT from reset through calibration, so the ramp starts
-       from the present output. Open: the error after a re-enable exceeds 15 mV in some samples.
+       from the present output, and N1 starts near its light-load value (finding 12).
      - wake ``rewake_peak_mV``, ``rewake_time_us``, ``rewake_diff`` on 8 samples and at every
        corner (rows ``rewake_error``, ``rewake_error_corners``, ``rewake_time``,
        ``rewake_agreement``, ``rewake_agreement_samples``).
@@ -174,10 +172,13 @@ Findings on the first cut
        time to 1% of the late value is 133 us.
      - blocking
      - The wake holds each condition 118 to 160 us, reads the value at the end and prints its
-       change over the last 10 us. Open on the loop's side: the integrator meets FF3 near
-       1.5 kHz, which leaves a tail.
-     - wake ``settle_mV`` (row ``wake_settling``), ``startup_time``, modes ``mode_settle_mV``,
-       pending.
+       change over the last 10 us. The ramp no longer ends in a tail: the soft-start devices are
+       the fb devices' twins, the ramp current is fed forward out of N1, and N1 starts near its
+       light-load value. Open: after a 0.36 V supply step at fast_hot N1 moves 0.15 V at the
+       integrator's pace, and after an overload or a power-up N1 moves to its light-load value
+       the same way, which leaves 0.5 to 1 mV over the last 10 us of those holds.
+     - wake ``settle_mV`` (row ``wake_settling``), ``startup_time``, modes ``mode_settle_mV``
+       (row ``mode_settling``), pending.
    * - 15
      - The rows with mismatch samples were judged at tt alone.
      - serious
@@ -220,10 +221,11 @@ Findings on the first cut
    * - 21
      - Release from a 60 mA overload overshoots 33 to 54 mV.
      - serious
-     - Open. Holding ss on the divider tap during a limit cured the overshoot, but with FF3
-       working near ground it kept the main loop active in the limit, and the two loops
-       oscillated (see the failure notes); it was removed.
-     - modes ``overload_overshoot_mV`` (row ``overload_release``), pending.
+     - While the limiter pulls lim down, a NOR of lim and cal cuts both currents into N1, so
+       the integrator rides on C_M with VOUT and does not wind down. Holding ss on the divider
+       tap instead made the two loops oscillate, and two ways of lifting N1 from lim depended
+       on the corner tenfold (see the failure notes).
+     - modes ``overload_overshoot_mV`` (row ``overload_release``).
    * - 22
      - At fast_hot bias_ok is high from VIN 0.79 V and chatters; a power-up search runs on a
        creeping bias.
@@ -272,8 +274,8 @@ Findings on the repaired design
      - Enable to 1% at slow_cold: the ramp slows to about 8 mV/us with resistors and
        capacitors high, n1 slews from VIN on 10 pF, and the total reaches 120 to 130 us.
      - serious
-     - Open. Precharge C_M's plate to n1's working level, a ramp independent of the passive
-       corners, shorter settle and release.
+     - C_M's plate held at a copy of the light-load gate, the ramp's capacitor of MOS gates,
+       matched soft-start devices and the ramp fed forward out of N1 (findings 12 and 14).
      - ``startup_time``, modes ``mode_time``.
    * - R4
      - In a hard short the sense cascode holds sense near 0.63 V, so the replica sees less VSD
@@ -285,5 +287,5 @@ Findings on the repaired design
      - The last bits of the search are decided before n1 has come back from the previous
        trial, up to about two codes at slow_cold.
      - moderate
-     - Open. Longer trials for the last bits, or n1 reset between trials.
+     - Each trial takes three clocks, so N2 has 1250 ns before the strobe.
      - wake ``code_diff`` (row ``trim_agreement``).

@@ -97,16 +97,56 @@ The trim code at slow_cold was 11 codes below the DC search's
    hundred nanoseconds; the switches are now 8 um transmission gates. Trials within two codes of
    the balance still need more than one clock at ss and -20 C, because the code's current of 30 nA
    must move n1 over about 0.6 V. The strobe now rises half a clock into each decision clock,
-   which gives 750 ns, and the code stayed two above the DC search's; that case stays open.
+   which gave 750 ns, and the code stayed two above the DC search's. Each trial now takes three
+   clocks, which gives N2 1250 ns, and the code at slow_cold equals the DC search's; the search
+   is 3 us longer.
 
 Enable to 1% took 123.6 us at slow_cold
-   In the wake at slow_cold the ramp starts 17 us after EN (bias start-up, the 1 to 3 us
-   qualification of bias_ok, the synchroniser and 21 clocks), VOUT leaves 0 V only 15 us later
-   with ss at 0.12 V, because the input pairs barely work below about 0.1 V and n1 slews down
-   from VIN, where the C_M plate was held, and VOUT then trails twice ss by about 0.25 V and
-   ends in the slow tail of the integrator meeting FF3. A soft-start current 10% higher gave
-   122.5 us at slow_cold and raised the peak supply current at fast_hot from 26.6 to 29.4 mA, so
-   it was not kept. This case is open.
+   In the wake at slow_cold the ramp started 15 us after EN, VOUT left 0 V another 15 us later
+   with ss at 0.12 V, and it then trailed twice ss by about 0.24 V to the end of the ramp, which
+   left 35 us to close the gap. The node voltages of that run at 70 us showed why: N1 started at
+   1.56 V, because the C_M plate had been held at VIN in calibration, and slewed down through the
+   whole ramp (1.24 to 0.94 V); to hold N2 at 0.19 V against it, FF3 balanced with fb 120 mV
+   below ss, which its shorter soft-start device (28/0.35 um against the fb device's 40/0.5 um)
+   allowed. A soft-start current 10% higher gave 122.5 us and raised the peak supply current at
+   fast_hot from 26.6 to 29.4 mA, and was not kept. Three changes, each in a note below, cured
+   it: the soft-start devices are now the fb devices' twins, the ramp's own current is fed
+   forward out of N1, and the plate is held in calibration at a copy of the pass device's
+   light-load gate. Enable to 1% at slow_cold is 109.6 us with them, and 111.6 us once each
+   search trial took three clocks (above).
+
+The soft-start devices' offset hid a wound-up integrator
+   With the soft-start devices made identical to the fb devices (40/2 um in stage one, 40/0.5 um
+   in FF3, 20/0.5 um in FF1 and FF2), fb followed ss within 28 mV, but enable to 1% at
+   slow_cold went to 154 us. N1 rose from 0.75 to 1.25 V during the ramp, because C_M carries
+   10 pF times the output's slope (15 mV/us), 0.15 uA, into N1, and afterwards the integrator
+   unwound for about 100 us. The shorter devices had only hidden this: their offset made stage
+   one pull N1 down while FF3 held the output. The limiter now sends three copies of the 50 nA
+   ramp current, 2 C_M / C_ss of it, through a pair of ss against vref to a mirror that takes them
+   out of N1; the pair fades them out as ss passes vref, as the amplifier's inputs share their
+   tail. N1 then moved 0.72 to 0.87 V over the ramp and enable to 1% was 107.7 us.
+
+A plate that followed N1 drew 0.5 A at fast_hot
+   A 1 uA buffer held the opened C_M plate at N1 through calibration, so N1 started on release
+   where the search left it. At fast_hot the supply current from EN reached 502 mA. In
+   calibration N1 sits where N2 equals VREF, but at fast_hot and 0.1 mA N2 regulates at about
+   1.45 V (the gate at 1.5 V, the follower's VSG near zero), which needs N1 0.37 V higher; when
+   the lift of fb ended, N2 fell to 0.69 V and the gate to 0.65 V within 0.15 us. A driver enable
+   25 times slower made it worse (290 mA at fast_hot, 415 mA at tt), because N2 fell to ground
+   while the follower waited. A plate at VIN minus about 0.5 V gave no spike but 115 us at
+   slow_cold. The plate is now held at the gate that a 1/1600 copy of the pass device needs for
+   1.6 mA (0.92 V at slow_cold, 1.24 V at tt, 1.59 V at fast_hot), which is within 0.1 V above
+   and 0.25 V below N1's light-load value at each corner: no spike, and 109.6 us at slow_cold.
+
+The peak supply current from EN moved 1.5 times over the corners
+   The ramp current is VREF over a res_high_po resistor into the soft-start capacitor. With that
+   capacitor of MIM units, slow_cold has both the resistor and the capacitor high and fast_hot
+   both low, so the output ramped at 16.3 mA/uF at slow_cold and 24 at fast_hot, and no single
+   rate met both the 21 mA row and the start-up time. The capacitor is now four lvt PMOS gates
+   to VIN, inverted by at least 0.5 V up to ss = VREF, whose oxide moves only a few per cent over
+   the corners; the peak supply current is then 16.4 to 19.6 mA over the corners. Regular PMOS
+   gates lost their inversion near the end of the ramp at slow_cold (VSG 1.0 V) and the ramp
+   sped up, to 23.8 mA.
 
 The soft-start input kicked ss on release
    The soft-start input was held at VIN in calibration and switched onto ss when calibration
@@ -154,6 +194,30 @@ The limit state oscillated with the soft-start held on the output
    at 1.09 to 1.13 V, across the hold's own detector threshold of 1.11 V. The hold was removed,
    which brings the limit loop back to 57 to 63 degrees and leaves the overshoot after an
    overload release open (35.8 to 68.7 mV).
+
+The overshoot after an overload came from the wound-down integrator
+   After a 60 mA overload released to 0.1 mA, VOUT overshot 35 mV at slow_cold, 53 mV at tt and
+   72 mV at fast_hot. In the overload bench at slow_cold, N1 fell from 0.73 to 0.32 V during the
+   20 us of the limit, so stage two was off; N2 sat at 13 mV with the dropout pull-down on, and
+   FF3 had to cover the 3 uA that the stage two sink then took from N2 before N2 could rise,
+   which took fb 15 mV past ref. Three ways of keeping N1 up were tried. A PMOS from VIN to N1
+   with its gate on lim (40/0.5 um) gave 9 mV at slow_cold, but at tt and fast_hot it carried
+   hundreds of microamperes at lim = 0.7 V, took N1 to VIN and left VOUT 20 mV low 50 us after the
+   release. 1 uA of the bias switched into N1 by lim was too weak at slow_cold (33 mV) and too
+   strong at tt and fast_hot (N1 at 1.7 to 1.9 V). The integrator is now held instead: once lim
+   falls below the threshold of an inverter with an lvt pull-up (0.9 to 1.5 V over the corners),
+   both N1 currents are cut, so N1 rides on C_M with VOUT and comes back with it to where it was
+   before the overload. The overshoot in the overload bench is then 14.7, 12.0 and 10.6 mV at
+   slow_cold, tt and fast_hot, and the limit loop keeps 54 to 61 degrees.
+
+The integrator hold broke the search after a power-up with EN high
+   With the hold read from lim alone, a power-up on a 10 us VIN ramp with EN high ended with
+   code 0 at slow_cold and 7 at fast_hot, against 22 and 28 from the DC search. lim starts at
+   0 V when EN is high before VIN rises, and the limit amplifier's 0.125 uA tail lifts its
+   1.8 pF at about 0.07 V/us, so lim was still below the threshold during the search and N1
+   was cut off from stage one. The hold is now a NOR of lim and cal, and the limiter holds lim
+   at VIN while ss_rst is high, so the ramp also starts with the limiter's NMOS fully on. The
+   codes then equal the DC search's at both corners.
 
 A kept trim code had no power-on reset
    The code was kept through a loss of bias_ok and cleared only by EN, so a power-up with EN

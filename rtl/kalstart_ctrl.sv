@@ -16,6 +16,10 @@ module kalstart_ctrl (
 
     localparam logic [2:0] SETTLE_CLOCKS  = 3'd6;
     localparam logic [2:0] RELEASE_CLOCKS = 3'd2;
+    // Each trial is decided in the third clock after its bit is set, because a trial within
+    // two codes of the balance moves n1 by its 30 nA alone and needs more than one clock at
+    // slow_cold.
+    localparam logic [1:0] TRIAL_CLOCKS   = 2'd3;
 
     state_t     state;
     logic [1:0] sync;
@@ -23,6 +27,7 @@ module kalstart_ctrl (
     logic       rst_n;
     logic [2:0] count;
     logic [2:0] index;
+    logic [1:0] phase;
     logic       decide;
     logic       gate;
     logic       gclk;
@@ -54,7 +59,7 @@ module kalstart_ctrl (
             state    <= SETTLE;
             count    <= '0;
             index    <= 3'd5;
-            decide   <= 1'b0;
+            phase    <= '0;
             cal      <= 1'b1;
             ss_rst   <= 1'b1;
             cal_done <= 1'b0;
@@ -67,13 +72,14 @@ module kalstart_ctrl (
                 end
 
                 SEARCH: begin
-                    decide <= !decide;
                     if (decide) begin
+                        phase <= '0;
                         if (index == 3'd0)
                             state <= DONE;
                         else
                             index <= index - 3'd1;
-                    end
+                    end else
+                        phase <= phase + 2'd1;
                 end
 
                 // The amplifier takes n2 for RELEASE_CLOCKS before the soft-start and the
@@ -98,6 +104,8 @@ module kalstart_ctrl (
             endcase
         end
 
+    assign decide = state == SEARCH && phase == TRIAL_CLOCKS - 2'd1;
+
     // sar register
     // Cleared with the sequencer, so a power-up with en tied high and a loss of bias_ok both
     // end in a new search; bias_ok is qualified in the bias block, so the search starts on a
@@ -105,13 +113,13 @@ module kalstart_ctrl (
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n)
             trim <= 6'b100000;
-        else if (state == SEARCH && decide) begin
+        else if (decide) begin
             trim[index] <= cmp;
             if (index != 3'd0)
                 trim[index - 3'd1] <= 1'b1;
         end
 
-    // The strobe rises half a clock into the decision clock, so N2 has 750 ns to settle on
+    // The strobe rises half a clock into the decision clock, so N2 has 1250 ns to settle on
     // each trial, and falls half a clock after the decision has been taken.
     always_ff @(negedge gclk or negedge rst_n)
         if (!rst_n)

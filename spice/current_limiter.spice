@@ -3,7 +3,7 @@
 * the loops bench breaks the sense equaliser at the cascode gate and the soft-start loop at
 * the follower gate; the level above joins each pair
 .subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb cal
-+ cgate cgate_casc sgate sgate_fol
++ cgate cgate_casc sgate sgate_fol ramp
 
 * enable
 xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -85,6 +85,10 @@ xlres lim lzero vss sky130_fd_pr__res_high_po_0p35 l=100
 xlcap lzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xlon lim en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lim is also held at vin while ss_rst is high, so after a power-up with en high the ramp does not
+* start with lim still rising on the 0.125 uA tail (about 30 us) and the driver starved
+xlrst lim ss_rstb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * overload catch
 * the tap sits at 0.36 V at trip, so this stays off in the loop but pulls lim down within 0.5 us in a hard short
@@ -156,12 +160,33 @@ xspcas20 spmir spmir spstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=
 xspout ssstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspout2 sfeed spmir ssstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ramp feedforward
+* While the ramp runs, c_m carries 10 pF times the output's slope, twice that of ss, into n1.
+* Three copies of the 50 nA ramp current, 2 c_m / c_ss of it at every corner, leave through
+* the ramp port and the amplifier takes them out of n1, so the integrator does not wind up
+* during the ramp. A pair of ss against vref steers them as the amplifier's own inputs share
+* their tail, so they fade as ss passes vref and are gone once it is past.
+xrfs1 rfstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfs2 rfstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfs3 rfstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfc1 rfout spmir rfstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfc2 rfout spmir rfstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfc3 rfout spmir rfstack vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cut with the ramp while ss_rst is high
+xrfsw rftail ss_rst rfout vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfss ramp ss rftail rftail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrfref vss vref rftail rftail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * soft-start capacitor
-* 5 pF as four 25 um units, 50 nA gives 10 mV/us (8.2 at slow_cold, 15.4 at fast_hot)
-xcss1 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcss2 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcss3 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcss4 ss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* lvt pmos gates to vin, inverted by at least 0.5 V while ss runs up to vref at every corner; their
+* oxide moves a few per cent over the corners where a mim capacitor moves 11%, which at slow_cold
+* (resistor high, capacitor high) and fast_hot (both low) added to the resistor's own spread.
+* About 6 pF with the amplifier's soft-start gates; 50 nA gives 8.5 mV/us at slow_cold and
+* 10 mV/us at fast_hot, so the output ramps at 17 to 20 mA into 1 uF
+xcss1 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xcss2 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xcss3 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xcss4 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
 * start from the output
 * While ss_rst is high, ss sits on a tap of its own at half of vout, so the ramp starts

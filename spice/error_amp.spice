@@ -1,6 +1,6 @@
 * kalstart error amplifier, two stages with three feedforward paths
 
-.subckt error_amp vin vss ref ss fb vout out ibias trimp trimn cal
+.subckt error_amp vin vss ref ss fb vout out ibias trimp trimn cal ramp lim
 
 * calibration control
 xcali calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -41,7 +41,7 @@ xnsd nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 p
 * 80 um2 a device keeps the raw offset well inside the trim range
 xinfb trimp fbg tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xinref trimn ref tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xinss ssa ss tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinss ssa ss tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 
 * stage one loads and the n1 mirrors
 * every nmos below is made of one 2/10 um lvt unit, nine units for each load diode, one for each
@@ -53,10 +53,31 @@ xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=10 nf=9 ad=2.61 as
 * integrator node n1
 * the load currents reach n1 divided by 9, so the c_m integrator stays below the ff3 path
 * at the light-load crossover
-xn1a n1 trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1a n1a trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
-xn1o n1 pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
+xn1o n1o pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
+
+* integrator hold in a current limit
+* Once the limiter pulls lim below 0.9 to 1.5 V (the threshold of the lvt pull-up over the
+* corners), both n1 currents are cut, so n1 rides on c_m with vout instead of winding down while
+* the limiter holds the gate; after an overload it comes back with vout to where it was before.
+* A nor gate of lim and cal holds n1 only outside calibration, because lim rises slowly after a
+* power-up with en high and the search needs n1.
+xlhp limp lim vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlhc limb cal limp vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlhn limb lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlhk limb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlop limok limb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlon limok limb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhna n1 limok n1a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhno n1 limb n1o vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp feedforward into n1
+* the limiter's ramp current, as much as c_m carries in during the soft-start ramp, is taken
+* out of n1 by one more unit; with no ramp current its gate is at ground
+xrfd ramp ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfm n1 ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * calibration boost of n1
 * eight more units in calibration give n1 the whole load current, so it settles within one
@@ -71,8 +92,7 @@ xgbp trimn calb gbob vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32
 xgbz gbob calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * miller capacitor c_m from vout, eight units of 25 um for 10 pf
-* its plate is opened from n1 and held at vin in calibration, so on release it lifts n1, stage
-* two pulls n2 to vin and the gate starts off
+* its plate is opened from n1 in calibration and held near the light-load gate, below
 xcm1 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcm2 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcm3 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -81,7 +101,18 @@ xcm5 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcm6 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcm7 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcm8 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmh cmn calb vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* plate hold
+* In calibration the opened plate of c_m is held at the gate that a 1/1600 copy of the pass
+* device, one 4 um finger diode-connected at 1 uA, needs for 1.6 mA of load: 0.92 V at slow_cold,
+* 1.24 V at tt and 1.59 V at fast_hot, within 0.1 V above and 0.25 V below where n1 sits at light
+* load. On release n1 starts there, so the driver meets a gate close to the light-load one and
+* the ramp starts at once; a plate held at vin left n1 to slew 0.7 V down first, and a plate that
+* followed n1 put the gate 1 V low at fast_hot. The 1 uA flows only in calibration.
+xphd cmh cmh vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphs cmh nbias phe vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphe phe cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmh cmn calb cmh vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmn cmn calb n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmp cmn cal n1 vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -106,7 +137,7 @@ xr2 vin out vss sky130_fd_pr__res_high_po w=0.35 l=431
 * working with its gates near ground, so the loop follows ss from the start of the ramp
 xf3fb f3a fbg tail3 vin sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xf3ref f3b ref tail3 vin sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
-xf3ss ssb ss tail3 vin sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=30.32 ps=45.48
+xf3ss ssb ss tail3 vin sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35
 xf3da f3a f3a vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xf3db f3b f3b vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * output mirrors at twice the side current, gm 180 to 270 us over the corners
@@ -118,7 +149,7 @@ xf3src out p3 vin vin sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=2.32 as=3.48 pd=1
 * ff1 and ff2, push and pull into n3, reaching n2 through c_f
 xffb ffa fbg tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xfref n3 ref tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-xfss ssc ss tailf tailf sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=16.16 ps=32.32
+xfss ssc ss tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xffd ffa ffa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xffpull n3 ffa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * r3 to a 0.5 v bias made by an nmos diode

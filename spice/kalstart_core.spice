@@ -32,11 +32,11 @@ xbcmp q vss vss vin vin cmp sky130_fd_sc_hd__buf_2
 
 * analog blocks
 xbias vin vss en_i bias_ok_i ib_amp ib_drv ib_lim ib_dac vref bias
-xamp vin vss vref ss fb_amp vout n2 ib_amp trimp trimn cal_i error_amp
+xamp vin vss vref ss fb_amp vout n2 ib_amp trimp trimn cal_i ramp lim error_amp
 xdrv vin vss n2 gate_drv ib_drv drv_en lim gate_driver
 xpass vin gate_pass vout sense pass_device
 xlim vin vss sense vout vref ib_lim lim ss ss_rst_i en_i fb_div cal_i
-+ cgate_amp cgate_casc sgate_amp sgate_fol current_limiter
++ cgate_amp cgate_casc sgate_amp sgate_fol ramp current_limiter
 xcmp vin vss n2 vref strobe_i q cal_comparator
 xdac vin vss ib_dac d5_i d4_i d3_i d2_i d1_i d0_i trimp trimn trim_dac
 xdiv vout fb_div vss divider
