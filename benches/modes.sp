@@ -8,23 +8,23 @@
 
 * supply
 * up in 10 us, down to 1.2 V and back at 20 ma, off, then up in 100 us
-vsupply vsup 0 pwl(0 0 10u {vdd} 540u {vdd} 600u 1.2 610u 1.2 670u {vdd}
-+ 1050u {vdd} 1052u 0 1072u 0 1172u {vdd})
+vsupply vsup 0 pwl(0 0 10u {vdd} 680u {vdd} 740u 1.2 750u 1.2 810u {vdd}
++ 1310u {vdd} 1312u 0 1332u 0 1432u {vdd})
 vrefsrc vrefs 0 0.6
 
-* en tied to vin through 1 kohm while the supply ramps, and low from 200 us to 260 us
-* and from 325 us to 330 us, which is 65 us into the soft-start ramp
-venable ens 0 pwl(0 0 10u {vdd} 200u {vdd} 200.002u 0 260u 0 260.002u {vdd} 325u {vdd}
-+ 325.002u 0 330u 0 330.002u {vdd} 1050u {vdd} 1052u 0 1072u 0 1172u {vdd})
+* en tied to vin through 1 kohm while the supply ramps, and low from 340 us to 400 us
+* and from 465 us to 470 us, which is 65 us into the soft-start ramp
+venable ens 0 pwl(0 0 10u {vdd} 340u {vdd} 340.002u 0 400u 0 400.002u {vdd} 465u {vdd}
++ 465.002u 0 470u 0 470.002u {vdd} 1310u {vdd} 1312u 0 1332u 0 1432u {vdd})
 ren ens en 1k
 
 * clock bursts
 * The logic stops its own clock in IDLE, so the source runs only from each rise of en
 * until the soft-start is released, and through the brownout, where bias_ok falls and rises. Every edge of a running source costs about a dozen time points.
 vclk1 clk1 0 pulse(0 {vdd} 0 2n 2n 248n 500n 80)
-vclk2 clk2 clk1 pulse(0 {vdd} 258u 2n 2n 248n 500n 188)
-vclk3 clk3 clk2 pulse(0 {vdd} 575u 2n 2n 248n 500n 250)
-vclk4 clks clk3 pulse(0 {vdd} 1130u 2n 2n 248n 500n 140)
+vclk2 clk2 clk1 pulse(0 {vdd} 398u 2n 2n 248n 500n 188)
+vclk3 clk3 clk2 pulse(0 {vdd} 715u 2n 2n 248n 500n 250)
+vclk4 clks clk3 pulse(0 {vdd} 1390u 2n 2n 248n 500n 140)
 rclk clks clk 50
 
 xlogic clk en bias_ok cmp cal strobe ss_rst cal_done d5 d4 d3 d2 d1 d0 vin 0 kalstart_ctrl_cosim
@@ -34,17 +34,20 @@ xdut vin 0 vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp kalstart
 * 0.1 ma, 10 ohm to empty the output while en is low, 20 ma through the brownout,
 * 60 ma for 20 us, then 0.1 ma in 100 ns
 rload vout 0 12k
-vgload gload 0 pwl(0 0 200u 0 200.1u 0.1 250u 0.1 250.1u 0 480u 0 480.1u 16.6m
-+ 850u 16.6m 850.1u 50m 870u 50m 870.1u 0)
+vgload gload 0 pwl(0 0 340u 0 340.1u 0.1 390u 0.1 390.1u 0 620u 0 620.1u 16.6m
++ 990u 16.6m 990.1u 50m 1010u 50m 1010.1u 0)
 bload vout 0 i = v(vout) * v(gload)
 
 .control
 save v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 1325u 0 0.2u
+tran 20n 1735u 0 0.2u
 
 * each event, from its start to the end of its hold
-compose starts values 10e-6 330e-6 670e-6 870.1e-6 1172e-6
-compose reads values 195e-6 480e-6 850e-6 1050e-6 1320e-6
+* The holds after the power-ups and the overload release run 300 us: at 0.1 mA the loop crosses
+* over at 4.5 to 6.7 kHz, and after a step from 20 to 0.1 mA VOUT still moves more than 0.5 mV
+* in 10 us 180 us (tt) and 190 us (slow_cold) after the step.
+compose starts values 10e-6 470e-6 810e-6 1010.1e-6 1432e-6
+compose reads values 335e-6 620e-6 990e-6 1310e-6 1730e-6
 let k = 0
 let worst_error = 0
 let worst_time = 0
@@ -96,8 +99,8 @@ foreach event powerup_fast ramp_reenable brownout overload powerup_slow
 end
 
 * overload release, against the settled 20 ma value before it
-meas tran before_overload find v(vout) at=850u
-meas tran after_release max v(vout) from=870.1u to=1050u
+meas tran before_overload find v(vout) at=990u
+meas tran after_release max v(vout) from=1010.1u to=1310u
 let overload_overshoot_mV = 1000 * (after_release - before_overload)
 
 * codes after each power-up
@@ -105,8 +108,8 @@ let powerup_fast_code = 0
 let powerup_slow_code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
-  meas tran fast find v(d$bit) at=195u
-  meas tran slow find v(d$bit) at=1318u
+  meas tran fast find v(d$bit) at=335u
+  meas tran slow find v(d$bit) at=1728u
   if fast > 0.8
     let powerup_fast_code = powerup_fast_code + weight
   end
@@ -116,7 +119,7 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-meas tran cmp_V find v(cmp) at=1318u
+meas tran cmp_V find v(cmp) at=1728u
 let mode_error_mV = 1000 * worst_error
 let mode_time_us = 1e6 * worst_time
 let mode_settle_mV = 1000 * settle

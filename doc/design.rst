@@ -41,7 +41,8 @@ Blocks
        16 kohm. The soft-start current is VREF over R_ss, of the same resistor kind, into about
        6 pF of lvt PMOS gates, and three copies of it leave on ``ramp`` while ss is below vref.
        While ``ss_rst`` is high, ss is held on a tap of VOUT, so the ramp starts from the
-       present output. The two local loops are broken at probe pairs that the level above joins.
+       present output; with a charged output the tap is lifted about 0.1 V above VREF in the
+       two clocks before the ramp. The two local loops are broken at probe pairs that the level above joins.
    * - cal_comparator
      - vin vss inp inn clk q
      - StrongARM with an lvt PMOS pair and a NAND latch; no static current.
@@ -86,7 +87,8 @@ bias_ok rises.
    * - release
      - 25 to 27
      - the amplifier takes N2 towards VIN while 400 nA into the divider tap lifts fb 30 mV
-       above ss
+       above ss; 2.4 uA, steered by a pair of VREF against ss, flows into the ss tap only when
+       the output is charged and lifts it about 0.1 V above VREF
    * - ramp
      - from 27
      - ss_rst falls, the driver is enabled, ss ramps at 8.5 to 10 mV/us over the corners,
@@ -111,8 +113,9 @@ a gain from fb to the gate that stays flat up to a few megahertz. That gain come
 transconductor from fb straight into N2, whose load is a 400 kohm resistor to VIN. Its pair's
 wells are tied to VIN, so it keeps working with its gates near ground at the start of the ramp.
 
-The main path provides the DC gain. The first stage's load currents reach N1 divided by 9, and
-C_M (10 pF, eight MIM units) from VOUT to N1 makes N1 an integrator. Stage two is a degenerated
+The main path provides the DC gain. The first stage's load currents reach N1 divided by 9
+through two mirror units, each below a cascode, so the balance at N1 follows neither VIN nor N1,
+and C_M (10 pF, eight MIM units) from VOUT to N1 makes N1 an integrator. Stage two is a degenerated
 lvt stage (75 kohm) into N2 against a 7 uA sink, so it keeps range with N2 down to 0.14 V, which
 N2 reaches at ss, -20 C, 1.62 V and 20 mA. The integrator meets the FF3 path below the
 light-load crossover, which places the left-half-plane zero of the TFF technique. FF1 and FF2
@@ -150,7 +153,7 @@ The output error is held to 15 mV. The contributions below are at VOUT.
    * - systematic, nominal devices
      - see ``output_accuracy_corners``
      - wake, every corner, after settling
-   * - untrimmed mismatch of the boost units and the pb diode
+   * - untrimmed mismatch of the boost units
      - about 3.5 mV sigma
      - hand estimate from the kit's mismatch coefficients (finding R2 of the design review)
    * - divider ratio

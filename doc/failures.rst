@@ -101,6 +101,20 @@ The trim code at slow_cold was 11 codes below the DC search's
    clocks, which gives N2 1250 ns, and the code at slow_cold equals the DC search's; the search
    is 3 us longer.
 
+The calibrated offset moved with VIN
+   The DC search's code at fast_hot was 23 at 1.62 V and 28 at 1.98 V, a power-up on a 100 us
+   ramp ended 3 codes from the DC search's, and the line regulation read 3.7 to 9.8 mV/V. Of the
+   two sinks of the n1 mirror, the one below pb saw pb, which sits a PMOS VSG (1.1 to 1.2 V) below
+   VIN and follows it (0.45 to 0.93 V over the corners), and the other saw N1; their mismatch in
+   VDS moved the balance at N1 with VIN. Each sink and its boost now sit below an NMOS cascode with
+   its gate on the NMOS bias line, which holds both drains at 0.18 to 0.24 V. The code then goes
+   from 28 to 30 over the same supply range at fast_hot and from 30 to 31 at slow_cold, the line
+   regulation is at most 1.6 mV/V, and the worst output error after calibration in 24 samples
+   (eight at each of tt, slow_cold and fast_hot) fell from 16.6 to 9.7 mV. The margin at 0.1 mA
+   and fast_hot fell from 54.7 to 49.8 degrees, since the integrator lost the loss that the
+   sinks' output conductance gave it. The PMOS side of the mirror still sees VIN minus N1 against
+   its diode's VSG, and the power-up code at fast_hot is 2 codes from the DC search's.
+
 Enable to 1% took 123.6 us at slow_cold
    In the wake at slow_cold the ramp started 15 us after EN, VOUT left 0 V another 15 us later
    with ss at 0.12 V, and it then trailed twice ss by about 0.24 V to the end of the ramp, which
@@ -219,10 +233,39 @@ The integrator hold broke the search after a power-up with EN high
    at VIN while ss_rst is high, so the ramp also starts with the limiter's NMOS fully on. The
    codes then equal the DC search's at both corners.
 
+Mode changes read before the light-load loop had settled
+   After the overload release and after the power-ups, VOUT still moved up to 1.0 mV in the last
+   10 us of the modes bench's holds (180 and 148 us) at slow_cold. A run held 1 ms after a step
+   from 20 to 0.1 mA showed the cause: VOUT rose 11.6 mV (tt) and 13.2 mV (slow_cold), fell 2.6
+   to 2.9 mV below its final value and moved less than 0.5 mV in 10 us only 179 and 191 us after
+   the step. At 0.1 mA the loop crosses over at 4.5 to 6.7 kHz, and the integrator meets FF3
+   below that, so the error that FF3 carries decays at the integrator's pace. The end of a
+   soft-start ramp is such a step, about 17 mA of charging current falling to 0.1 mA. An
+   integrator twice as strong (two n1 units instead of one) cut the margin at 0.1 mA and
+   fast_hot to 38.4 degrees and was not kept. The holds after the power-ups and the overload
+   release now run 300 us. The change over their last 10 us is then 0.86 mV at slow_cold, and
+   the late value of the power-up on a 100 us ramp, read after the overshoot of about 20 mV has
+   decayed, puts its time to 1% at 178 us. Both stand open.
+
 A kept trim code had no power-on reset
    The code was kept through a loss of bias_ok and cleared only by EN, so a power-up with EN
    tied high could skip the search with whatever the flops held. The code is now cleared with
    the sequencer, and every start ends in a search on a qualified bias_ok.
+
+A warm re-enable dipped VOUT by 5 mV
+   In tt sample 7 VOUT after a warm re-enable at 0.1 mA went 15.7 mV below 1.2 V, 5.2 mV below
+   its value before EN fell. The gate sits at VIN for the 10 us with EN low and the 16 us of
+   the search, which costs 2.8 mV at 0.1 mA; the rest came after the release. ss started on its
+   tap at VREF, where the ss and ref devices share the amplifier's tails and the loop's
+   reference lies below VREF, so at tt the gate stayed near VIN until ss was about 0.1 V above
+   VREF, 13 us into the ramp. A tap at 0.6 of VOUT met the row (13.5 mV) but started a re-enable
+   on the ramp with ss ahead of the output, and VOUT rose at up to about 180 mA into 1 uF at
+   slow_cold. A release current of 2.4 uA into the tap, steered by a pair of ss against VREF,
+   still sent 15% of it with ss 0.11 V below VREF and drew 207 mA at fast_hot. The current now
+   flows only when a detector (the pair's VREF side against a third of its tail) finds ss within
+   about 40 mV of VREF or above it: 12.2 mV in sample 7, a dip of 2.9 mV at tt, and 16 to 17 mA
+   for a re-enable on the ramp at every corner. The n1 cascodes alone, without it, gave 15.1 mV
+   in tt sample 3.
 
 Supply current in shutdown
 --------------------------

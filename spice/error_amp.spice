@@ -53,10 +53,19 @@ xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=10 nf=9 ad=2.61 as
 * integrator node n1
 * the load currents reach n1 divided by 9, so the c_m integrator stays below the ff3 path
 * at the light-load crossover
-xn1a n1a trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1b pb trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1a nca trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1b ncb trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xn1o n1o pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
+
+* n1 cascodes
+* Both sinks of the n1 mirror, with their boosts, sit below one cascode each, gates on the nmos
+* bias line (0.66 to 0.71 V over the corners), so both drains sit at 0.18 to 0.24 V and follow
+* neither vin nor n1. Without them the sink under pb saw pb (0.45 to 0.93 V, following vin) and
+* the other saw n1, so the balance moved with vin: the dc search's code at fast_hot went from 23
+* at 1.62 V to 28 at 1.98 V, and 28 to 30 with the cascodes.
+xcna n1a nbias nca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnb pb nbias ncb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator hold in a current limit
 * Once the limiter pulls lim below 0.9 to 1.5 V (the threshold of the lvt pull-up over the
@@ -82,8 +91,8 @@ xrfm n1 ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.5
 * calibration boost of n1
 * eight more units in calibration give n1 the whole load current, so it settles within one
 * trial of the search
-xboa n1 gboa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=10 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xbob pb gbob vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=10 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xboa nca gboa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=10 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xbob ncb gbob vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=10 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
 xgan trimp cal gboa vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgap trimp calb gboa vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xgaz gboa calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
