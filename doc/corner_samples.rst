@@ -8,35 +8,37 @@ The wake-up with eight samples, from ``make samples-corners`` on the schematic:
      - slow_cold
      - fast_hot
    * - output error after calibration (``vout_error_mV``)
-     - 6.5 to 16.6 mV, sample 7 missed
-     - 1.7 to 9.2 mV
+     - 1.4 to 11.1 mV
+     - 1.9 to 10.1 mV
    * - raw offset at VOUT (``raw_offset_mV``)
-     - -0.4 to 7.8 mV
-     - -0.6 to 7.0 mV
+     - -3.0 to 4.6 mV
+     - -2.6 to 4.8 mV
    * - trim code
-     - 19 to 25
-     - 26 to 31
+     - 25 to 33
+     - 27 to 35
    * - logic's code against the DC search
+     - 0 to 2, sample 6 off by 2
      - 0 to 1
-     - 0
    * - enable to 1% (``t_ready_us``)
-     - 105.8 to 122.5 us, over 120 us in the slowest sample
-     - 91.1 to 99.3 us
+     - 106.5 to 121.0 us, over 120 us in sample 3
+     - 91.9 to 96.7 us
    * - error after a warm re-enable (``rewake_peak_mV``)
-     - 8.6 to 17.4 mV, sample 7 missed
-     - 4.7 to 13.9 mV
+     - 1.9 to 12.9 mV
+     - 2.5 to 10.2 mV
    * - peak supply current from EN (``peak_supply_mA``)
-     - 15.8 to 17.2 mA
-     - 18.9 to 20.1 mA
+     - 16.4 to 17.1 mA
+     - 19.3 to 19.9 mA
    * - settledness (``settle_mV``)
-     - 0.32 to 0.43 mV
-     - 0.55 to 1.51 mV, all missed
+     - 0.25 to 0.57 mV, samples 3 and 8 over 0.5 mV
+     - 0.35 to 0.81 mV, samples 1, 3, 7 and 8 over 0.5 mV
 
-At fast_hot the settledness misses in every sample, as on nominal devices: after the 0.36 V
-supply step N1 moves at the integrator's pace. Sample 7 at slow_cold has the largest raw offset
-of the draw; its calibrated output is 16.6 mV off and its re-enable 17.4 mV, the part of its
-offset that the search does not see (finding R2 of the design review). The pending list carries
-these misses.
+The output error after calibration and after a warm re-enable is met in every sample at both
+corners, since the n1 sinks were cascoded. Four figures miss in single samples and stand in the
+pending list: enable to 1% in sample 3 at slow_cold (121.0 us), the logic's code two from the DC
+search in sample 6 at slow_cold, and the settledness in two samples at slow_cold and four at
+fast_hot. There VOUT still moves 0.5 to 0.7 mV over the last 10 us of the 160 us window after
+the warm re-enable, and in sample 8 at fast_hot 0.8 mV at the end of the 1.98 V hold at 0.1 mA:
+the light-load loop's slow settling of the ``mode_settling`` row.
 
 The limit with eight samples at both temperature ends, from the same target:
 
@@ -49,21 +51,22 @@ The limit with eight samples at both temperature ends, from the same target:
      - 5 ohm short
      - Limit loop margin
    * - slow_cold, -20 C
-     - 31.9 to 35.7 mA
-     - 39.8 to 43.7 mA
-     - 57.2 to 61.5 deg
+     - 32.9 to 37.8 mA
+     - 41.3 to 46.8 mA
+     - 54.8 to 61.1 deg
    * - slow_cold, 85 C
-     - 28.8 to 32.5 mA, two samples missed
-     - 34.6 to 38.1 mA
-     - 58.7 to 62.2 deg
+     - 30.2 to 34.6 mA
+     - 36.0 to 41.0 mA
+     - 56.8 to 61.9 deg
    * - fast_hot, -20 C
-     - 35.5 to 39.6 mA
-     - 46.0 to 50.2 mA, one sample over 50 mA
-     - 49.8 to 59.4 deg
+     - 36.8 to 42.1 mA
+     - 47.5 to 53.2 mA, over 50 mA in samples 1 and 2
+     - 45.5 to 58.8 deg
    * - fast_hot, 85 C
-     - 33.7 to 37.1 mA
-     - 42.1 to 45.8 mA
-     - 51.2 to 58.1 deg
+     - 34.7 to 39.7 mA
+     - 43.4 to 48.7 mA
+     - 48.2 to 57.8 deg
 
 The trip is centred low because a 5 ohm short draws 1.2 times it, so neither end has room for
-the replica's mismatch at the extreme corners.
+the replica's mismatch at the extreme corners. The mismatch draw follows the netlist, so these
+samples are not the same draws as those of the earlier record (trip down to 28.8 mA).

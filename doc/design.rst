@@ -87,8 +87,8 @@ bias_ok rises.
    * - release
      - 25 to 27
      - the amplifier takes N2 towards VIN while 400 nA into the divider tap lifts fb 30 mV
-       above ss; 2.4 uA, steered by a pair of VREF against ss, flows into the ss tap only when
-       the output is charged and lifts it about 0.1 V above VREF
+       above ss; if a detector finds ss within about 40 mV of VREF or above it (a charged
+       output), 2.4 uA into the ss tap lifts it about 0.1 V above VREF
    * - ramp
      - from 27
      - ss_rst falls, the driver is enabled, ss ramps at 8.5 to 10 mV/us over the corners,

@@ -163,7 +163,11 @@ Findings on the first cut
      - A warm re-enable pushes VOUT 26 to 79 mV high, and the re-wake code differs by up to 18.
      - blocking
      - ss is held on a switched tap of VOUT from reset through calibration, so the ramp starts
-       from the present output, and N1 starts near its light-load value (finding 12).
+       from the present output, and N1 starts near its light-load value (finding 12). With a
+       charged output a detector lets 2.4 uA lift the tap about 0.1 V above VREF in the two
+       release clocks, so the loop holds VREF from the first clock of the ramp instead of
+       waiting for ss to leave the ref devices' shared tails (5.2 mV dip before, 2.9 mV after,
+       at tt).
      - wake ``rewake_peak_mV``, ``rewake_time_us``, ``rewake_diff`` on 8 samples and at every
        corner (rows ``rewake_error``, ``rewake_error_corners``, ``rewake_time``,
        ``rewake_agreement``, ``rewake_agreement_samples``).
@@ -174,11 +178,14 @@ Findings on the first cut
      - The wake holds each condition 118 to 160 us, reads the value at the end and prints its
        change over the last 10 us. The ramp no longer ends in a tail: the soft-start devices are
        the fb devices' twins, the ramp current is fed forward out of N1, and N1 starts near its
-       light-load value. Open: after a 0.36 V supply step at fast_hot N1 moves 0.15 V at the
-       integrator's pace, and after an overload or a power-up N1 moves to its light-load value
-       the same way, which leaves 0.5 to 1 mV over the last 10 us of those holds.
+       light-load value. The modes bench holds 300 us after the power-ups and the overload
+       release. Open: at 0.1 mA the loop crosses over at 4.5 to 6.7 kHz and the integrator
+       meets FF3 below it, so after a full load change, the end of a ramp included, VOUT
+       settles over 200 to 300 us. At slow_cold the power-ups overshoot about 20 mV and reach
+       1% of their late value 150 and 178 us after VIN is up, and VOUT moves up to 0.86 mV over
+       the last 10 us of those holds.
      - wake ``settle_mV`` (row ``wake_settling``), ``startup_time``, modes ``mode_settle_mV``
-       (row ``mode_settling``), pending.
+       (row ``mode_settling``), modes ``mode_time_us`` (row ``mode_time``), pending.
    * - 15
      - The rows with mismatch samples were judged at tt alone.
      - serious
@@ -268,8 +275,13 @@ Findings on the repaired design
        voltage, which follows VIN, are never seen by the search; about 12 mV/V of line
        sensitivity follows.
      - serious
-     - Open. The same mirror ratio in both modes, or cascoded n1 mirrors.
-     - ``output_accuracy`` on 8 samples, the line-regulation stretch row.
+     - Partly. Each n1 sink and its boost now sit below an NMOS cascode, so the balance no
+       longer follows VIN through pb: line regulation at most 1.6 mV/V, and the worst output
+       error after calibration in 24 samples at the three corners 9.7 mV. The boost units'
+       own mismatch is still trimmed in, and the PMOS side of the mirror still sees VIN minus
+       N1 (2 codes between 1.62 and 1.98 V at fast_hot, row ``powerup_code_slow``).
+     - ``output_accuracy`` on 8 samples, ``make samples-corners``, the line-regulation stretch
+       row, modes ``powerup_slow_code``.
    * - R3
      - Enable to 1% at slow_cold: the ramp slows to about 8 mV/us with resistors and
        capacitors high, n1 slews from VIN on 10 pF, and the total reaches 120 to 130 us.
