@@ -53,9 +53,10 @@ iload loadin 0 pwl(0 0 150u 0 350u 60m)
 
 .control
 run
-meas tran t_ss1 when v(ss)=0.7 rise=1
-meas tran t_ss5 when v(ss)=1.1 rise=1
-let ss_slope_mV_per_us = 400/((t_ss5 - t_ss1)*1e6)
+* the slope just above the tap, where the MOS capacitor is inverted at every corner
+meas tran t_ss1 when v(ss)=0.62 rise=1
+meas tran t_ss5 when v(ss)=0.72 rise=1
+let ss_slope_mV_per_us = 100/((t_ss5 - t_ss1)*1e6)
 meas tran vstart find v(vout) at=149u
 let vtrip = 0.99*vstart
 meas tran t_trip when v(vout)=$&vtrip fall=1 from=150u

@@ -68,5 +68,6 @@ The limit with eight samples at both temperature ends, from the same target:
      - 48.2 to 57.8 deg
 
 The trip is centred low because a 5 ohm short draws 1.2 times it, so neither end has room for
-the replica's mismatch at the extreme corners. The mismatch draw follows the netlist, so these
-samples are not the same draws as those of the earlier record (trip down to 28.8 mA).
+the replica's mismatch at the extreme corners. The earlier record, on the netlist before the
+n1 cascodes and the ss catch-up, had the trip down to 28.8 mA in two samples at slow_cold and
+85 C.

@@ -277,7 +277,7 @@ Findings on the repaired design
      - serious
      - Partly. Each n1 sink and its boost now sit below an NMOS cascode, so the balance no
        longer follows VIN through pb: line regulation at most 1.6 mV/V, and the worst output
-       error after calibration in 24 samples at the three corners 9.7 mV. The boost units'
+       error after calibration in the eight samples of each of the three corners 11.1 mV. The boost units'
        own mismatch is still trimmed in, and the PMOS side of the mirror still sees VIN minus
        N1 (2 codes between 1.62 and 1.98 V at fast_hot, row ``powerup_code_slow``).
      - ``output_accuracy`` on 8 samples, ``make samples-corners``, the line-regulation stretch

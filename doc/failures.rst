@@ -109,8 +109,9 @@ The calibrated offset moved with VIN
    VDS moved the balance at N1 with VIN. Each sink and its boost now sit below an NMOS cascode with
    its gate on the NMOS bias line, which holds both drains at 0.18 to 0.24 V. The code then goes
    from 28 to 30 over the same supply range at fast_hot and from 30 to 31 at slow_cold, the line
-   regulation is at most 1.6 mV/V, and the worst output error after calibration in 24 samples
-   (eight at each of tt, slow_cold and fast_hot) fell from 16.6 to 9.7 mV. The margin at 0.1 mA
+   regulation is at most 1.6 mV/V, and the worst output error after calibration in eight samples
+   at each of tt, slow_cold and fast_hot fell from 16.6 to 9.7 mV (11.1 mV in the samples drawn
+   for the final netlist, with the re-enable's catch-up below). The margin at 0.1 mA
    and fast_hot fell from 54.7 to 49.8 degrees, since the integrator lost the loss that the
    sinks' output conductance gave it. The PMOS side of the mirror still sees VIN minus N1 against
    its diode's VSG, and the power-up code at fast_hot is 2 codes from the DC search's.

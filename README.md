@@ -31,48 +31,51 @@ The blocks, the loop and where the design departs from its plan are described in
 ## Results
 
 Every figure comes from the schematic (no layout is drawn yet), from the CI sign-off run of this
-commit (`signoff run signoff/kalstart.toml`), and is the worst over the corners tt (1.8 V, 27 C),
+design (`signoff run signoff/kalstart.toml`), and is the worst over the corners tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low),
 over the temperatures and loads that a row names, and over eight mismatch samples at tt where
 the row asks for them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1198.8 mV | tt | met |
-| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1198.0 mV | slow_cold | met |
-| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V, eight samples | at most 15 mV | 10.0 mV | tt, sample 7 | met |
-| the same, nominal devices | at most 15 mV | 7.1 mV | slow_cold | met |
-| enable to output within 1% | at most 120 us | 123.6 us | slow_cold | missed |
-| load-step undershoot, 0.1 to 20 mA | at most 30 mV | 19.2 mV | fast_hot | met |
-| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 5.8 mV | fast_hot | met |
-| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 54.7 deg | fast_hot, 0.1 mA | met |
-| PSRR at 100 kHz and 20 mA | at least 30 dB | 25.4 dB | slow_cold | missed |
-| dropout at 20 mA, -20 and 85 C | at most 200 mV | 154.5 mV | slow_cold, -20 C | met |
-| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 31.9 mA | tt, 85 C, sample 4 | met |
-| the same, nominal devices | 30 to 50 mA | 31.7 mA | slow_cold, 85 C | met |
-| quiescent current | at most 120 uA | 105.6 uA | tt | met |
-| limit loop phase margin | at least 45 deg | 57.3 deg | fast_hot | met |
+| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1198.3 mV | tt | met |
+| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1197.2 mV | fast_hot | met |
+| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V, eight samples | at most 15 mV | 9.0 mV | tt, sample 7 | met |
+| the same, nominal devices | at most 15 mV | 2.8 mV | fast_hot | met |
+| enable to output within 1% | at most 120 us | 112.6 us | slow_cold | met |
+| load-step undershoot, 0.1 to 20 mA | at most 30 mV | 19.3 mV | fast_hot | met |
+| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 6.6 mV | fast_hot | met |
+| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 49.8 deg | fast_hot, 0.1 mA | met |
+| PSRR at 100 kHz and 20 mA | at least 30 dB | 25.5 dB | slow_cold | missed |
+| dropout at 20 mA, -20 and 85 C | at most 200 mV | 144.2 mV | slow_cold, -20 C | met |
+| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 31.6 mA | tt, 85 C, sample 5 | met |
+| the same, nominal devices | 30 to 50 mA | 31.0 mA | slow_cold, 85 C | met |
+| quiescent current | at most 120 uA | 105.9 uA | tt | met |
+| limit loop phase margin | at least 45 deg | 54.3 deg | fast_hot | met |
 | local loops' phase margin | at least 45 deg | 69.2 deg | fast_hot | met |
 | bias start-up during a 1 ms ramp | at least 0.1 uA | 1.47 uA | slow_cold | met |
 | shutdown current at 85 C (stretch) | at most 200 nA | 941 nA | fast_hot | missed |
-| line regulation at 20 mA (stretch) | at most 2 mV/V | 12.3 mV/V | fast_hot | missed |
+| line regulation at 20 mA (stretch) | at most 2 mV/V | 1.64 mV/V | fast_hot | met |
 
 The behavioural model's agreement and the logic's bench, reset test and flow are not built, so
 their rows are not measured. The project adds rows of its own for the design review. Met: the
-dropout pull-down's current in regulation (at most 0.1 uA; 5 nA), a warm re-enable's code (0
-codes from the first), the codes' distance from the ends of the range (at least 24), the time
-back to 1% after a warm re-enable (25.7 us), the wake-up's time points (16,000), the second load
-step (11.9 mV), ringing (below 0.001 mV), the current after a 5 ohm short (44.7 mA), bias_ok at
-VIN 1.39 V, the error after a brownout (9.9 mV), CAL_DONE after every mode change, bias_ok on
-power-up ramps (first high at 1.50 to 1.62 V, one edge) and its thresholds (1.49 to 1.50 V rising,
-1.29 to 1.30 V falling), the bias current (1.47 to 2.68 uA), the operating points of the
-quiescent-current, PSRR and local-loop benches, and the comparator's decisions at 1 mV and at a
-1.34 V supply. Missed: the logic's code against the DC search (2 codes at slow_cold), settledness
-(2.5 mV over 10 us against 0.5 mV), the peak supply current from EN (26.6 mA against 21 mA), the
-error after a warm re-enable (21.2 mV), the error, time and settledness after the mode changes
-(42.7 mV, 121.3 us, 1.3 mV), the overshoot after an overload release (68.8 mV against 30 mV), and
-the code after a power-up with EN high (4 codes). Every miss stands in `signoff/pending` with its
-figure and cause, and the failure notes and the design review record what was tried.
+logic's code against the DC search (0 codes) and a warm re-enable's code (0 codes from the
+first, in every sample too), the codes' distance from the ends of the range (at least 27),
+the error after a warm re-enable (12.2 mV in tt sample 7, 5.5 mV on nominal devices) and its
+time back to 1% (0 us, it never leaves the band), the wake-up's settledness (0.46 mV over the
+last 10 us of a hold) and time points (15,909), the peak supply current from EN (19.3 mA), the
+second load step (11.4 mV), ringing (below 0.001 mV), the current after a 5 ohm short (44.7 mA),
+bias_ok at VIN 1.39 V, the error after the mode changes (8.0 mV) and after a brownout (6.4 mV),
+the overshoot after an overload release (14.6 mV), the code after a power-up with EN high on a
+10 us ramp (0 codes), CAL_DONE after every mode change, bias_ok on power-up ramps (first high at
+1.50 to 1.62 V, one edge) and its thresholds (1.49 to 1.50 V rising, 1.29 to 1.30 V falling),
+the bias current (1.47 to 2.68 uA), the operating points of the quiescent-current, PSRR and
+local-loop benches, the dropout pull-down's current in regulation (5 nA), the trim range on
+eight samples, and the comparator's decisions at 1 mV and at a 1.34 V supply (54 ns). Missed:
+the time to 1% after the mode changes (178 us at slow_cold, after a power-up on a 100 us ramp),
+their settledness (0.86 mV over 10 us against 0.5 mV), and the code after a power-up on a 100 us
+ramp (2 codes at fast_hot). Every miss stands in `signoff/pending` with its figure and cause,
+and the failure notes and the design review record what was tried.
 
 ## Commands
 
@@ -84,9 +87,8 @@ soft-start node and the trim code; the plot is generated by `benches/plot_wake.p
 make wake
 ```
 
-It draws the plot from every run that completes, and then exits with an error while one of the
-wake-up's rows misses at tt (today wake_settling, wake_inrush and rewake_error_corners, which
-stand in the pending list).
+It draws the plot from every run that completes, and then exits with an error if one of the
+wake-up's rows misses at tt; none does at this commit.
 
 The tests, the measurement code's unit tests and then the whole sign-off run:
 
@@ -106,8 +108,8 @@ sign-off command `signoff`, which this project does not contain and which must b
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 16.2
-minutes of wall time and 123 CPU minutes (122 user, 1 system), and its sign-off run ends with
+One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 20.9
+minutes of wall time and 156 CPU minutes (155 user, 1 system), and its sign-off run ends with
 `SIGNOFF OPEN`. One wake-up run takes 1.7 to 3.5 CPU minutes and about 16,000 time points.
 
 ## Files
