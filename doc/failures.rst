@@ -246,7 +246,13 @@ Mode changes read before the light-load loop had settled
    fast_hot to 38.4 degrees and was not kept. The holds after the power-ups and the overload
    release now run 300 us. The change over their last 10 us is then 0.86 mV at slow_cold, and
    the late value of the power-up on a 100 us ramp, read after the overshoot of about 20 mV has
-   decayed, puts its time to 1% at 178 us. Both stand open.
+   decayed, puts its time to 1% at 178 us. Two copies of the ramp current fed forward out of N1
+   instead of three left N1 nearer its light-load value at the end of the ramp: in a power-up at
+   slow_cold into an output left at 0.47 V the overshoot fell from 30.5 to 13.3 mV and the time
+   to 1% from 275 to 116 us, and in the modes bench the time to 1% was at most 109.6 us and the
+   settledness at most 0.58 mV. But the wake from an empty output at slow_cold then took 130.5 us
+   to 1% (112.6 us with three), over the 120 us of startup_time, so three copies stay. Both rows
+   stand open.
 
 A kept trim code had no power-on reset
    The code was kept through a loss of bias_ok and cleared only by EN, so a power-up with EN
