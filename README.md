@@ -108,9 +108,10 @@ sign-off command `signoff`, which this project does not contain and which must b
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 20.9
-minutes of wall time and 156 CPU minutes (155 user, 1 system), and its sign-off run ends with
-`SIGNOFF OPEN`. One wake-up run takes 1.7 to 3.5 CPU minutes and about 16,000 time points.
+One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 16.3
+minutes of wall time and 122 CPU minutes (121 user, 1 system), and its sign-off run ends with
+`SIGNOFF OPEN`. An earlier run of the same design took 20.9 minutes and 156 CPU minutes.
+One wake-up run takes 1.7 to 3.5 CPU minutes and about 16,000 time points.
 
 ## Files
 
