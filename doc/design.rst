@@ -97,7 +97,8 @@ bias_ok rises.
 The search keeps a bit when the comparator finds N2 above VREF, because a higher code lowers N2.
 
 Three things make the ramp start at once and end without a tail. In calibration the opened
-plate of C_M is held at the gate that a 1/1600 copy of the pass device needs for 1.6 mA, so on
+plate of C_M is held, through a transmission gate, at the gate that a 1/1600 copy of the pass
+device needs for 1.6 mA, so on
 release N1 starts within 0.1 V above and 0.25 V below its light-load value at every corner,
 and the driver meets a gate near the light-load one. The soft-start devices are the fb devices'
 twins, so fb follows ss without offset. During the ramp C_M carries 10 pF times the output's
@@ -114,7 +115,9 @@ transconductor from fb straight into N2, whose load is a 400 kohm resistor to VI
 wells are tied to VIN, so it keeps working with its gates near ground at the start of the ramp.
 
 The main path provides the DC gain. The first stage's load currents reach N1 divided by 9
-through two mirror units, each below a cascode, so the balance at N1 follows neither VIN nor N1,
+through two mirror units, each below a cascode whose gate sits 0.17 to 0.26 V above the NMOS
+bias line, and a PMOS mirror of W/L 4 that keeps pb above the cascode's source with the whole
+load current in calibration, so the balance at N1 follows neither VIN nor N1,
 and C_M (10 pF, eight MIM units) from VOUT to N1 makes N1 an integrator. Stage two is a degenerated
 lvt stage (75 kohm) into N2 against a 7 uA sink, so it keeps range with N2 down to 0.14 V, which
 N2 reaches at ss, -20 C, 1.62 V and 20 mA. The integrator meets the FF3 path below the

@@ -113,8 +113,21 @@ The calibrated offset moved with VIN
    at each of tt, slow_cold and fast_hot fell from 16.6 to 9.7 mV (11.1 mV in the samples drawn
    for the final netlist, with the re-enable's catch-up below). The margin at 0.1 mA
    and fast_hot fell from 54.7 to 49.8 degrees, since the integrator lost the loss that the
-   sinks' output conductance gave it. The PMOS side of the mirror still sees VIN minus N1 against
-   its diode's VSG, and the power-up code at fast_hot is 2 codes from the DC search's.
+   sinks' output conductance gave it. The power-up code at fast_hot was still 2 codes from the
+   DC search's. Operating points in calibration with N2 held at VREF by an ideal servo into N1
+   (scratch runs at fast_hot) showed the remaining cause: with the whole load current in the
+   mirror, the PMOS diode's VSG was 1.33 V at 1.62 V, so pb sat at 0.29 V, the cascode below it
+   had 0.15 V and the sinks themselves 0.14 V, at the edge of their triode region; the pb side's
+   sink ratio moved 1.4% and the PMOS mirror's ratio 0.45% from 1.62 to 1.98 V, 2.4 codes in all.
+   Two changes followed. The cascode gates moved to a line 0.17 to 0.26 V above the NMOS bias
+   line (the bias diode's 2 uA through 100 kohm), which puts the sinks' drains at 0.25 to 0.37 V
+   in calibration; and the PMOS side became W/L 4 in fingers of 4/8 um, which leaves pb at 0.39
+   to 0.49 V at 1.62 V. The code now moves 0.4 codes at fast_hot and 0.3 at slow_cold over the
+   supply range, the power-up codes equal the DC search's at every corner, and the line
+   regulation is 0.92 to 1.42 mV/V. Two other forms of the PMOS side were tried and not kept:
+   lvt devices moved the code 1.0 codes but their output conductance gave 4.5 mV/V of line
+   regulation at fast_hot (their ratio moved 0.84% at 20 mA against 0.24% for the kit's
+   standard device), and W/L 4 in fingers of 8 um, another model bin, gave 8.5 mV/V.
 
 Enable to 1% took 123.6 us at slow_cold
    In the wake at slow_cold the ramp started 15 us after EN, VOUT left 0 V another 15 us later
@@ -150,8 +163,25 @@ A plate that followed N1 drew 0.5 A at fast_hot
    25 times slower made it worse (290 mA at fast_hot, 415 mA at tt), because N2 fell to ground
    while the follower waited. A plate at VIN minus about 0.5 V gave no spike but 115 us at
    slow_cold. The plate is now held at the gate that a 1/1600 copy of the pass device needs for
-   1.6 mA (0.92 V at slow_cold, 1.24 V at tt, 1.59 V at fast_hot), which is within 0.1 V above
-   and 0.25 V below N1's light-load value at each corner: no spike, and 109.6 us at slow_cold.
+   1.6 mA (0.76 V at slow_cold and 1.62 V, 1.24 V at tt, 1.59 V at fast_hot), which is within
+   0.1 V above and 0.25 V below N1's light-load value at each corner: no spike, and 109.6 us at
+   slow_cold. The slow_cold figure was first recorded as 0.92 V, and at slow_cold the plate did
+   not reach it (below, the plate switch could not pass it).
+
+The C_M plate was not held at slow_cold
+   After a power-up on a 100 us ramp at slow_cold, VOUT overshot to 1215 mV at the end of the
+   soft-start ramp, the pass device went off and the 0.1 mA load discharged the output at
+   0.1 mV/us: 178 us to 1% and 0.86 mV of change over the last 10 us of the hold. A scratch
+   power-up into an output left at 0.46 V showed the cause: through calibration the opened plate
+   of C_M stayed at 0.01 to 0.02 V while the hold's diode sat at 0.76 V, because the single PMOS
+   switch had a VSG of only 0.76 V, at its threshold at slow_cold. On release N1 fell to
+   0.04 V, stage two was off, the gate sat at the follower's floor (0.6 V) through the whole
+   ramp, and VOUT, set by the limiter's ramp current, led twice ss by 8 to 21 mV; N1 climbed
+   back at 10 mV/us and reached the light-load level only after the ramp had ended. The switch
+   is now a transmission gate: the plate follows the diode (0.76 V), N1 starts at 0.81 V on
+   release, and the same power-up reaches 1199.8 mV with no overshoot. In the modes bench at
+   slow_cold the time to 1% fell from 178 to 110.3 us and the change over the last 10 us from
+   0.86 to 0.37 mV; the wake's enable to 1% at slow_cold went from 112.6 to 111.0 us.
 
 The peak supply current from EN moved 1.5 times over the corners
    The ramp current is VREF over a res_high_po resistor into the soft-start capacitor. With that
@@ -241,8 +271,9 @@ Mode changes read before the light-load loop had settled
    to 2.9 mV below its final value and moved less than 0.5 mV in 10 us only 179 and 191 us after
    the step. At 0.1 mA the loop crosses over at 4.5 to 6.7 kHz, and the integrator meets FF3
    below that, so the error that FF3 carries decays at the integrator's pace. The end of a
-   soft-start ramp is such a step, about 17 mA of charging current falling to 0.1 mA. An
-   integrator twice as strong (two n1 units instead of one) cut the margin at 0.1 mA and
+   soft-start ramp was taken for such a step, about 17 mA of charging current falling to 0.1 mA;
+   at slow_cold the overshoot there turned out to come from an unheld C_M plate (the note above).
+   An integrator twice as strong (two n1 units instead of one) cut the margin at 0.1 mA and
    fast_hot to 38.4 degrees and was not kept. The holds after the power-ups and the overload
    release now run 300 us. The change over their last 10 us is then 0.86 mV at slow_cold, and
    the late value of the power-up on a 100 us ramp, read after the overshoot of about 20 mV has
@@ -251,8 +282,12 @@ Mode changes read before the light-load loop had settled
    slow_cold into an output left at 0.47 V the overshoot fell from 30.5 to 13.3 mV and the time
    to 1% from 275 to 116 us, and in the modes bench the time to 1% was at most 109.6 us and the
    settledness at most 0.58 mV. But the wake from an empty output at slow_cold then took 130.5 us
-   to 1% (112.6 us with three), over the 120 us of startup_time, so three copies stay. Both rows
-   stand open.
+   to 1% (112.6 us with three), over the 120 us of startup_time, so three copies stay. With the
+   plate held (the note above) the time to 1% is at most 110.3 us at every corner. The change
+   over the last 10 us is still 0.58 mV at fast_hot after the overload release: VOUT overshoots
+   10.7 mV with the pass device off, falls at the load's 0.08 mV/us while the integrator lifts
+   the gate to 1.74 V, dips 2.5 mV below its final value 245 us after the release, and is still
+   rising 0.06 mV/us at the read; that row stands open.
 
 A kept trim code had no power-on reset
    The code was kept through a loss of bias_ok and cleared only by EN, so a power-up with EN

@@ -207,16 +207,12 @@ xholdp ss ss_rstb stap vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * clock of the ramp. A pair of ss against vref on 150 nA decides: its vref side's current is
 * set against 50 nA, so the current flows only while ss is within about 40 mV of vref or above
 * it. A pair steering the 2.4 uA itself still sent 15% of it to the tap with ss 0.11 V below
-* vref, on the ramp, and the output's target jumped. The release is the nor of cal and ss_rstb.
-xrlp1 rls1 cal vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrlp2 rel ss_rstb rls1 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrln1 rel cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrln2 rel ss_rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrlip relb rel vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrlin relb rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vref, on the ramp, and the output's target jumped. Both paths pass two series switches gated by
+* cal and ss_rstb, like the fb lift below, so they conduct only with cal low and ss_rst high.
 * detector: three 50 nA units into the pair, one against its vref side's mirror
 xdts dtsrc spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=6 l=8 nf=3 ad=0.87 as=1.16 pd=7.74 ps=9.16
-xdtw dtail relb dtsrc vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdtwc dtmid cal dtsrc vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdtwr dtail ss_rstb dtmid vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdpa da vref dtail dtail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xdpb vss ss dtail dtail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xdmd da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -225,7 +221,8 @@ xdup dout spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4
 * 2.4 uA, switched by the release and by the detector
 xcus custack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=12 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xcuc cuout spmir custack vin sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=12 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xcusw cumid relb cuout vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcuswc cusw cal cuout vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcuswr cumid ss_rstb cusw vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcudw stap dout cumid vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the ramp current is cut while held, so it leaves no drop across the tap
 xrampsw ss ss_rst sfeed vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

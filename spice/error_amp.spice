@@ -28,8 +28,11 @@ xtail1 tail1 ibias vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 
 xtail3 tail3 ibias vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 * 4 ua ff1 and ff2 tail
 xtailf tailf ibias vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 ua into the nmos bias diode
-xnbs nbias ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 ua into the nmos bias diode, through 100 kohm of the bias core's resistor kind, so that the
+* n1 cascode line ncas sits i r above nbias: 0.17 V at slow_cold, 0.21 V at tt, 0.26 V at
+* fast_hot (n ut ln 4 times a resistor ratio, proportional to absolute temperature)
+xnbs ncas ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcas ncas nbias vss sky130_fd_pr__res_high_po w=0.35 l=108
 xnbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a long source into a wide diode for the stage two sink, which must stay saturated with n2
 * near 0.14 V and must not follow vin
@@ -55,17 +58,24 @@ xloadb trimn trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=10 nf=9 ad=2.61 as
 * at the light-load crossover
 xn1a nca trimp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1b ncb trimn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
-xn1o n1o pb vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.32
+* the pmos side of the n1 mirror: w/l 4 in eight fingers of 4/8 um, so its vsg with the whole
+* load current in calibration (4.7 uA at fast_hot) leaves pb at 0.39 V (slow_cold) to 0.49 V
+* (fast_hot) with vin at 1.62 V, above the cascode's source; with w/l 1 pb fell to 0.29 V there
+* and the cascode below it left saturation. Fingers of 8 um (another model bin) and lvt devices
+* gave 3.5 to 6 times the output conductance and 4.5 to 8.5 mV/V of line regulation at fast_hot.
+xn1d pb pb vin vin sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xn1o n1o pb vin vin sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * n1 cascodes
-* Both sinks of the n1 mirror, with their boosts, sit below one cascode each, gates on the nmos
-* bias line (0.66 to 0.71 V over the corners), so both drains sit at 0.18 to 0.24 V and follow
-* neither vin nor n1. Without them the sink under pb saw pb (0.45 to 0.93 V, following vin) and
-* the other saw n1, so the balance moved with vin: the dc search's code at fast_hot went from 23
-* at 1.62 V to 28 at 1.98 V, and 28 to 30 with the cascodes.
-xcna n1a nbias nca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnb pb nbias ncb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both sinks of the n1 mirror, with their boosts, sit below one cascode each, gates on ncas
+* (0.88 to 0.92 V over the corners), so both drains sit at 0.25 to 0.37 V in calibration and
+* 0.33 to 0.47 V in regulation and follow neither vin nor n1. Without cascodes the sink under pb
+* saw pb and the other saw n1, so the balance moved with vin: the dc search's code at fast_hot
+* went from 23 at 1.62 V to 28 at 1.98 V. Cascodes on the nmos bias line held the drains at only
+* 0.14 V in calibration, at the edge of the sinks' triode region, and the code still moved 2.4
+* codes over that range; with ncas and the wider pmos side it moves 0.4 codes.
+xcna n1a ncas nca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnb pb ncas ncb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator hold in a current limit
 * Once the limiter pulls lim below 0.9 to 1.5 V (the threshold of the lvt pull-up over the
@@ -113,15 +123,18 @@ xcm8 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * plate hold
 * In calibration the opened plate of c_m is held at the gate that a 1/1600 copy of the pass
-* device, one 4 um finger diode-connected at 1 uA, needs for 1.6 mA of load: 0.92 V at slow_cold,
-* 1.24 V at tt and 1.59 V at fast_hot, within 0.1 V above and 0.25 V below where n1 sits at light
-* load. On release n1 starts there, so the driver meets a gate close to the light-load one and
+* device, one 4 um finger diode-connected at 1 uA, needs for 1.6 mA of load: 0.76 V at
+* slow_cold and 1.62 V, 1.24 V at tt and 1.59 V at fast_hot, within 0.1 V above and 0.25 V below
+* where n1 sits at light load. On release n1 starts there, so the driver meets a gate close to the light-load one and
 * the ramp starts at once; a plate held at vin left n1 to slew 0.7 V down first, and a plate that
 * followed n1 put the gate 1 V low at fast_hot. The 1 uA flows only in calibration.
 xphd cmh cmh vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphs cmh nbias phe vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphe phe cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a transmission gate: the pmos alone cannot pass 0.76 V at slow_cold (vsg 0.76 V at its
+* threshold), and there the plate stayed near ground through calibration
 xsmh cmn calb cmh vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmhn cmn cal cmh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmn cmn calb n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmp cmn cal n1 vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
