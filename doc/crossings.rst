@@ -10,27 +10,27 @@ temperatures:
      - ff_hot_lowvin
      - ff_cold_high
    * - phase margin, 0.1 to 20 mA
-     - 58.9 deg
-     - 57.9 deg
-     - 47.2 deg
+     - 59.2 deg
+     - 57.7 deg
+     - 47.3 deg
    * - PSRR at 100 kHz, 20 mA
      - 20.5 dB, missed
-     - 40.0 dB
+     - 40.5 dB
      - 40.5 dB
    * - dropout at 20 mA, -20 and 85 C
-     - 106.9 mV
-     - 81.1 mV
-     - 85.2 mV
+     - 104.1 mV
+     - 79.4 mV
+     - 84.2 mV
    * - current limit, -20 and 85 C
-     - 42.9 to 45.8 mA
-     - 32.3 to 35.4 mA
+     - 42.0 to 46.3 mA
+     - 32.4 to 35.8 mA
      - 26.3 to 27.8 mA, missed
    * - current 50 us into a 5 ohm short
      - 55.6 mA, missed
      - 40.2 mA
      - 37.3 mA
    * - limit loop margin
-     - 57.0 deg
+     - 56.9 deg
      - 57.1 deg
      - 55.3 deg
    * - local loops' margin
@@ -38,12 +38,12 @@ temperatures:
      - 72.9 deg
      - 74.4 deg
    * - quiescent current, no load
-     - 106.0 uA
-     - 118.4 uA
+     - 105.7 uA
+     - 118.7 uA
      - 75.6 uA
    * - output error at no load in the quiescent-current window
-     - 2.2 mV
-     - 34.8 mV, missed
+     - 0.1 mV
+     - 33.4 mV, missed
      - 0.3 mV
    * - bias_ok rising and falling thresholds
      - 1.50 V, 1.31 V
@@ -68,12 +68,12 @@ temperatures:
 
 Five cases miss a row or come near one and stand in the pending list. The supply rejection at
 ss with resistors low (20.5 dB) is the slow_cold case of the psrr row with less loop gain. The
-trip follows R_lim against the transistors, so resistors low at ss raise it to 45.8 mA, where
+trip follows R_lim against the transistors, so resistors low at ss raise it to 46.3 mA, where
 the 5 ohm short draws 55.6 mA, and resistors high at ff lower it to 26.3 mA. With no load at ff,
-85 C and 1.62 V the pass device's leakage lifts VOUT 35 mV. The soft-start current is VREF
+85 C and 1.62 V the pass device's leakage lifts VOUT 33 mV. The soft-start current is VREF
 over R_ss, so resistors low at ss give 12.1 mV/us, which would charge 1 uF at
 about 24 mA during the ramp, above the 21 mA of ``wake_inrush``; the wake-up itself is not run at
 the crossings. The limiter's block bench runs its limiter with stand-ins for the driver and the
-amplifier; its trip is not the whole regulator's. Its two rows come from a run of that bench
-alone at the three crossings, after its slope window was moved to just above the tap, where
-the stand-in amplifier starts ss; the other rows are from the whole ``make crossings`` run.
+amplifier; its trip is not the whole regulator's. Every figure here is from one ``make
+crossings`` run on the netlists of the cascode line, the wider n1 mirror and the plate's
+transmission gate.

@@ -179,13 +179,14 @@ Findings on the first cut
        change over the last 10 us. The ramp no longer ends in a tail: the soft-start devices are
        the fb devices' twins, the ramp current is fed forward out of N1, and N1 starts near its
        light-load value. The modes bench holds 300 us after the power-ups and the overload
-       release. Open: at 0.1 mA the loop crosses over at 4.5 to 6.7 kHz and the integrator
-       meets FF3 below it, so after a full load change, the end of a ramp included, VOUT
-       settles over 200 to 300 us. At slow_cold the power-ups overshoot about 20 mV and reach
-       1% of their late value 150 and 178 us after VIN is up, and VOUT moves up to 0.86 mV over
-       the last 10 us of those holds.
+       release. At slow_cold the power-ups overshot about 20 mV and reached 1% of their late
+       value 150 and 178 us after VIN was up, because the plate of C_M, behind a lone PMOS
+       switch, was not held in calibration; it now passes a transmission gate, and the time to 1%
+       is at most 110.3 us. Open: at 0.1 mA the loop crosses over at 4.5 to 6.7 kHz and the
+       integrator meets FF3 below it, so after the overload release at fast_hot VOUT still moves
+       0.58 mV over the last 10 us of the 300 us hold.
      - wake ``settle_mV`` (row ``wake_settling``), ``startup_time``, modes ``mode_settle_mV``
-       (row ``mode_settling``), modes ``mode_time_us`` (row ``mode_time``), pending.
+       (row ``mode_settling``, pending), modes ``mode_time_us`` (row ``mode_time``).
    * - 15
      - The rows with mismatch samples were judged at tt alone.
      - serious
@@ -275,11 +276,12 @@ Findings on the repaired design
        voltage, which follows VIN, are never seen by the search; about 12 mV/V of line
        sensitivity follows.
      - serious
-     - Partly. Each n1 sink and its boost now sit below an NMOS cascode, so the balance no
-       longer follows VIN through pb: line regulation at most 1.6 mV/V, and the worst output
-       error after calibration in the eight samples of each of the three corners 11.1 mV. The boost units'
-       own mismatch is still trimmed in, and the PMOS side of the mirror still sees VIN minus
-       N1 (2 codes between 1.62 and 1.98 V at fast_hot, row ``powerup_code_slow``).
+     - Partly. Each n1 sink and its boost now sit below an NMOS cascode on a line 0.17 to
+       0.26 V above the NMOS bias, and the PMOS side of the mirror is wide enough to keep pb
+       above the cascode's source with the whole load current in calibration, so the balance no
+       longer follows VIN through pb: the DC search's code moves 0.4 codes from 1.62 to 1.98 V
+       at fast_hot, the power-up codes equal the DC search's and line regulation is at most
+       1.42 mV/V. The boost units' own mismatch is still trimmed in.
      - ``output_accuracy`` on 8 samples, ``make samples-corners``, the line-regulation stretch
        row, modes ``powerup_slow_code``.
    * - R3
