@@ -38,43 +38,43 @@ the row asks for them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1198.3 mV | tt | met |
-| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1197.2 mV | fast_hot | met |
-| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V, eight samples | at most 15 mV | 9.0 mV | tt, sample 7 | met |
-| the same, nominal devices | at most 15 mV | 2.8 mV | fast_hot | met |
-| enable to output within 1% | at most 120 us | 112.6 us | slow_cold | met |
+| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1199.5 mV | tt | met |
+| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1198.5 mV | fast_hot | met |
+| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V, eight samples | at most 15 mV | 6.9 mV | tt, sample 2 | met |
+| the same, nominal devices | at most 15 mV | 1.7 mV | fast_hot | met |
+| enable to output within 1% | at most 120 us | 111.0 us | slow_cold | met |
 | load-step undershoot, 0.1 to 20 mA | at most 30 mV | 19.3 mV | fast_hot | met |
-| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 6.6 mV | fast_hot | met |
-| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 49.8 deg | fast_hot, 0.1 mA | met |
-| PSRR at 100 kHz and 20 mA | at least 30 dB | 25.5 dB | slow_cold | missed |
-| dropout at 20 mA, -20 and 85 C | at most 200 mV | 144.2 mV | slow_cold, -20 C | met |
-| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 31.6 mA | tt, 85 C, sample 5 | met |
-| the same, nominal devices | 30 to 50 mA | 31.0 mA | slow_cold, 85 C | met |
-| quiescent current | at most 120 uA | 105.9 uA | tt | met |
+| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 6.8 mV | fast_hot | met |
+| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 49.2 deg | fast_hot, 0.1 mA | met |
+| PSRR at 100 kHz and 20 mA | at least 30 dB | 25.6 dB | slow_cold | missed |
+| dropout at 20 mA, -20 and 85 C | at most 200 mV | 147.1 mV | slow_cold, -20 C | met |
+| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 31.2 mA | tt, 85 C, sample 4 | met |
+| the same, nominal devices | 30 to 50 mA | 31.4 mA | slow_cold, 85 C | met |
+| quiescent current | at most 120 uA | 105.8 uA | tt | met |
 | limit loop phase margin | at least 45 deg | 54.3 deg | fast_hot | met |
 | local loops' phase margin | at least 45 deg | 69.2 deg | fast_hot | met |
 | bias start-up during a 1 ms ramp | at least 0.1 uA | 1.47 uA | slow_cold | met |
 | shutdown current at 85 C (stretch) | at most 200 nA | 941 nA | fast_hot | missed |
-| line regulation at 20 mA (stretch) | at most 2 mV/V | 1.64 mV/V | fast_hot | met |
+| line regulation at 20 mA (stretch) | at most 2 mV/V | 1.42 mV/V | fast_hot | met |
 
 The behavioural model's agreement and the logic's bench, reset test and flow are not built, so
 their rows are not measured. The project adds rows of its own for the design review. Met: the
 logic's code against the DC search (0 codes) and a warm re-enable's code (0 codes from the
-first, in every sample too), the codes' distance from the ends of the range (at least 27),
-the error after a warm re-enable (12.2 mV in tt sample 7, 5.5 mV on nominal devices) and its
-time back to 1% (0 us, it never leaves the band), the wake-up's settledness (0.46 mV over the
-last 10 us of a hold) and time points (15,909), the peak supply current from EN (19.3 mA), the
+first, in every sample too), the codes' distance from the ends of the range (at least 23),
+the error after a warm re-enable (8.3 mV in tt sample 1, 4.5 mV on nominal devices) and its
+time back to 1% (0 us, it never leaves the band), the wake-up's settledness (0.36 mV over the
+last 10 us of a hold) and time points (15,763), the peak supply current from EN (19.3 mA), the
 second load step (11.4 mV), ringing (below 0.001 mV), the current after a 5 ohm short (44.7 mA),
-bias_ok at VIN 1.39 V, the error after the mode changes (8.0 mV) and after a brownout (6.4 mV),
-the overshoot after an overload release (14.6 mV), the code after a power-up with EN high on a
-10 us ramp (0 codes), CAL_DONE after every mode change, bias_ok on power-up ramps (first high at
-1.50 to 1.62 V, one edge) and its thresholds (1.49 to 1.50 V rising, 1.29 to 1.30 V falling),
-the bias current (1.47 to 2.68 uA), the operating points of the quiescent-current, PSRR and
-local-loop benches, the dropout pull-down's current in regulation (5 nA), the trim range on
-eight samples, and the comparator's decisions at 1 mV and at a 1.34 V supply (54 ns). Missed:
-the time to 1% after the mode changes (178 us at slow_cold, after a power-up on a 100 us ramp),
-their settledness (0.86 mV over 10 us against 0.5 mV), and the code after a power-up on a 100 us
-ramp (2 codes at fast_hot). Every miss stands in `signoff/pending` with its figure and cause,
+bias_ok at VIN 1.39 V, the error after the mode changes (2.2 mV) and after a brownout (2.2 mV),
+the overshoot after an overload release (15.0 mV), the codes after a power-up with EN high on a
+10 us and on a 100 us ramp (0 codes), the time to 1% after the mode changes (110.3 us at
+slow_cold), CAL_DONE after every mode change, bias_ok on power-up ramps (first high at 1.50 to
+1.54 V, one edge) and its thresholds (1.49 to 1.50 V rising, 1.29 to 1.30 V falling), the bias
+current (1.47 to 2.68 uA), the operating points of the quiescent-current, PSRR and local-loop
+benches, the dropout pull-down's current in regulation (5 nA), the trim range on eight samples,
+and the comparator's decisions at 1 mV and at a 1.34 V supply (54 ns). Missed: the settledness
+after the mode changes (0.59 mV over 10 us against 0.5 mV, at fast_hot after the overload
+release). Every miss stands in `signoff/pending` with its figure and cause,
 and the failure notes and the design review record what was tried.
 
 ## Commands
@@ -108,9 +108,9 @@ sign-off command `signoff`, which this project does not contain and which must b
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 16.3
-minutes of wall time and 122 CPU minutes (121 user, 1 system), and its sign-off run ends with
-`SIGNOFF OPEN`. An earlier run of the same design took 20.9 minutes and 156 CPU minutes.
+One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 18.2
+minutes of wall time and 135 CPU minutes (134 user, 1 system), and its sign-off run ends with
+`SIGNOFF OPEN`.
 One wake-up run takes 1.7 to 3.5 CPU minutes and about 16,000 time points.
 
 ## Files
