@@ -52,25 +52,27 @@ The limit with eight samples at both temperature ends, from the same target:
      - 5 ohm short
      - Limit loop margin
    * - slow_cold, -20 C
-     - 32.5 to 35.9 mA
-     - 40.6 to 44.8 mA
-     - 44.3 to 61.3 deg, sample 6 under 45 deg
+     - 32.3 to 35.7 mA
+     - 40.5 to 44.2 mA
+     - 51.2 to 59.3 deg
    * - slow_cold, 85 C
-     - 29.6 to 33.3 mA, under 30 mA in samples 2, 3 and 4
-     - 35.7 to 39.8 mA
-     - 49.4 to 62.3 deg
+     - 29.7 to 32.2 mA, under 30 mA in samples 3 and 4
+     - 35.6 to 38.5 mA
+     - 52.7 to 59.7 deg
    * - fast_hot, -20 C
-     - 36.4 to 41.5 mA
-     - 46.7 to 51.3 mA, over 50 mA in samples 6 and 7
-     - 34.7 to 58.1 deg, sample 6 under 45 deg
+     - 36.2 to 39.3 mA
+     - 45.6 to 49.4 mA
+     - 47.2 to 56.2 deg
    * - fast_hot, 85 C
-     - 34.1 to 38.2 mA
-     - 42.9 to 47.4 mA
-     - 41.9 to 57.4 deg, sample 6 under 45 deg
+     - 33.6 to 36.4 mA
+     - 41.3 to 44.4 mA
+     - 48.1 to 55.4 deg
 
 The trip is centred low because a 5 ohm short draws 1.2 times it, so neither end has room for
-the replica's mismatch at the extreme corners. The netlist's new devices shift the kit's
-mismatch draws, so the samples of this record are not those of the record before it (which had
-the trip at 30.2 to 42.1 mA and the limit loop's margin at 45.5 to 61.9 deg). Sample 6 has the
-lowest margin of the limit loop at all four corners (34.7 to 49.4 deg against 54.8 to 62.3 in
-the other samples); its cause has not been traced yet. These misses stand in the pending list.
+the replica's mismatch at the extreme corners. This record is from the netlist with the limit
+amplifier's 1/1 um loads; with the 0.42/0.5 um loads before them, one sample had 34.7 deg of
+margin at fast_hot and -20 C and a short of 51.3 mA (the failure notes, limit loop margin in one
+mismatch sample). The trip's spread in samples fell from 1.3 to 1.7 mA sigma to 0.9 to 1.3 mA.
+The netlist's new devices shift the kit's mismatch draws, so the samples are not those of the
+wake-up's record above or of earlier records. The trip of 29.97 and 29.74 mA in samples 3 and 4
+at slow_cold and 85 C stands in the pending list.

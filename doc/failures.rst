@@ -345,6 +345,19 @@ The limit loop had 38 degrees of margin
    The integrating zero of the limit amplifier sat too high, and a mirror pole lay near 6 MHz.
    The loads are 0.42/0.5 um, the tail 0.125 uA, and the zero is set by 100 kohm and 1.8 pF.
 
+The limit loop had 34.7 degrees of margin in one mismatch sample
+   In the record of the limit with eight samples, sample 6 had the lowest margin of the limit
+   loop at all four corners (34.7 deg at fast_hot and -20 C), the highest trip (41.5 mA there)
+   and a 5 ohm short of 51.3 mA. Its operating point at the loop's probe showed the limit
+   amplifier's pair at 147 and 19 nA of its 165 nA tail (79 and 58 nA in sample 5), R_lim's top
+   78 mV above VREF, and the input device's gm 4.3 uS against 2.4 uS: the 0.42/0.5 um lvt loads
+   of its mirror carried a threshold mismatch of about 60 mV. The offset raised the trip and the
+   unbalanced pair the loop's gain, so it crossed at 7.5 MHz. The loads are now 1/1 um: in eight
+   samples at fast_hot and -20 C the margin is 47.5 to 56.4 deg, the trip 36.1 to 39.3 mA
+   (sigma 1.25 against 1.68 mA) and the short 45.6 to 49.4 mA, with 54.6 deg on nominal
+   devices. Loads of 2/2 um lowered the mirror pole so far that the nominal margin there fell to
+   47.6 deg (43.7 deg in one sample), and were not kept.
+
 A hard short held 0.7 A for 16 us
    lim needs about 20 us to integrate down from VIN. An NMOS on a tap of R_lim now pulls lim
    down during a heavy overload, and the current returns below 60 mA within 0.5 us.

@@ -76,11 +76,14 @@ xlinr lmir vref ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlinl lim rlim ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* small loads keep the mirror pole near 20 MHz
-xlldd lmir lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xllds lim lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1/1 um loads: small, so the mirror pole stays above the limit loop's crossover, yet four times
+* the area of the 0.42/0.5 um loads they replace, whose threshold mismatch (about 60 mV in one
+* mismatch sample) ran the pair 89/11 in the limit, raised the trip 12% and the crossover to
+* 7.5 MHz (34.7 deg at fast_hot and -20 C); loads of 2/2 um cut the nominal margin there to 47.6 deg
+xlldd lmir lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllds lim lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlres lim lzero vss sky130_fd_pr__res_high_po_0p35 l=100
 xlcap lzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xlon lim en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
