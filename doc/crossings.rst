@@ -22,17 +22,17 @@ temperatures:
      - 79.4 mV
      - 84.2 mV
    * - current limit, -20 and 85 C
-     - 42.0 to 46.3 mA
-     - 32.4 to 35.8 mA
-     - 26.3 to 27.8 mA, missed
+     - 43.1 to 46.1 mA
+     - 31.8 to 34.6 mA
+     - 25.7 to 27.4 mA, missed
    * - current 50 us into a 5 ohm short
-     - 55.6 mA, missed
-     - 40.2 mA
-     - 37.3 mA
+     - 55.5 mA, missed
+     - 38.9 mA
+     - 36.3 mA
    * - limit loop margin
-     - 56.9 deg
-     - 57.1 deg
-     - 55.3 deg
+     - 54.5 deg
+     - 55.8 deg
+     - 56.1 deg
    * - local loops' margin
      - 71.1 deg
      - 72.9 deg
@@ -63,17 +63,18 @@ temperatures:
      - 7.6 mV/us
    * - limiter block bench: trip with stand-ins for the driver and amplifier
      - 53.3 mA
-     - 39.0 mA
-     - 35.2 mA
+     - 38.4 mA
+     - 35.1 mA
 
 Five cases miss a row or come near one and stand in the pending list. The supply rejection at
 ss with resistors low (20.5 dB) is the slow_cold case of the psrr row with less loop gain. The
-trip follows R_lim against the transistors, so resistors low at ss raise it to 46.3 mA, where
-the 5 ohm short draws 55.6 mA, and resistors high at ff lower it to 26.3 mA. With no load at ff,
+trip follows R_lim against the transistors, so resistors low at ss raise it to 46.1 mA, where
+the 5 ohm short draws 55.5 mA, and resistors high at ff lower it to 25.7 mA. With no load at ff,
 85 C and 1.62 V the pass device's leakage lifts VOUT 33 mV. The soft-start current is VREF
 over R_ss, so resistors low at ss give 12.1 mV/us, which would charge 1 uF at
 about 24 mA during the ramp, above the 21 mA of ``wake_inrush``; the wake-up itself is not run at
 the crossings. The limiter's block bench runs its limiter with stand-ins for the driver and the
-amplifier; its trip is not the whole regulator's. Every figure here is from one ``make
+amplifier; its trip is not the whole regulator's. The figures are from one ``make
 crossings`` run on the netlists of the cascode line, the wider n1 mirror and the plate's
-transmission gate.
+transmission gate, except the limit's rows and the limiter block bench's trip, which come from
+a run of those two benches at the crossings after the limit amplifier's loads became 1/1 um.
