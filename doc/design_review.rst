@@ -184,7 +184,7 @@ Findings on the first cut
        switch, was not held in calibration; it now passes a transmission gate, and the time to 1%
        is at most 110.3 us. Open: at 0.1 mA the loop crosses over at 4.5 to 6.7 kHz and the
        integrator meets FF3 below it, so after the overload release at fast_hot VOUT still moves
-       0.59 mV over the last 10 us of the 300 us hold.
+       0.61 mV over the last 10 us of the 300 us hold.
      - wake ``settle_mV`` (row ``wake_settling``), ``startup_time``, modes ``mode_settle_mV``
        (row ``mode_settling``, pending), modes ``mode_time_us`` (row ``mode_time``).
    * - 15

@@ -284,9 +284,10 @@ Mode changes read before the light-load loop had settled
    settledness at most 0.58 mV. But the wake from an empty output at slow_cold then took 130.5 us
    to 1% (112.6 us with three), over the 120 us of startup_time, so three copies stay. With the
    plate held (the note above) the time to 1% is at most 110.3 us at every corner. The change
-   over the last 10 us is still 0.59 mV at fast_hot after the overload release: VOUT overshoots
-   10.7 mV with the pass device off, falls at the load's 0.08 mV/us while the integrator lifts
-   the gate to 1.74 V, dips 2.5 mV below its final value 245 us after the release, and is still
+   over the last 10 us is still 0.61 mV at fast_hot after the overload release. In a modes run
+   at fast_hot before the limit amplifier's loads changed (0.58 mV there), VOUT overshot
+   10.7 mV with the pass device off, fell at the load's 0.08 mV/us while the integrator lifted
+   the gate to 1.74 V, dipped 2.5 mV below its final value 245 us after the release, and was still
    rising 0.06 mV/us at the read; that row stands open.
 
 A kept trim code had no power-on reset

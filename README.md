@@ -47,11 +47,11 @@ the row asks for them.
 | load-step overshoot, 20 to 0.1 mA | at most 30 mV | 6.8 mV | fast_hot | met |
 | phase margin at 0.1, 1 and 20 mA | at least 45 deg | 49.2 deg | fast_hot, 0.1 mA | met |
 | PSRR at 100 kHz and 20 mA | at least 30 dB | 25.6 dB | slow_cold | missed |
-| dropout at 20 mA, -20 and 85 C | at most 200 mV | 147.1 mV | slow_cold, -20 C | met |
-| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 31.2 mA | tt, 85 C, sample 4 | met |
-| the same, nominal devices | 30 to 50 mA | 31.4 mA | slow_cold, 85 C | met |
+| dropout at 20 mA, -20 and 85 C | at most 200 mV | 144.4 mV | slow_cold, -20 C | met |
+| current limit, -20 and 85 C, eight samples | 30 to 50 mA | 30.9 mA | tt, 85 C, sample 4 | met |
+| the same, nominal devices | 30 to 50 mA | 31.6 mA | slow_cold, 85 C | met |
 | quiescent current | at most 120 uA | 105.8 uA | tt | met |
-| limit loop phase margin | at least 45 deg | 54.3 deg | fast_hot | met |
+| limit loop phase margin | at least 45 deg | 53.5 deg | fast_hot | met |
 | local loops' phase margin | at least 45 deg | 69.2 deg | fast_hot | met |
 | bias start-up during a 1 ms ramp | at least 0.1 uA | 1.47 uA | slow_cold | met |
 | shutdown current at 85 C (stretch) | at most 200 nA | 941 nA | fast_hot | missed |
@@ -63,8 +63,8 @@ logic's code against the DC search (0 codes) and a warm re-enable's code (0 code
 first, in every sample too), the codes' distance from the ends of the range (at least 23),
 the error after a warm re-enable (8.3 mV in tt sample 1, 4.5 mV on nominal devices) and its
 time back to 1% (0 us, it never leaves the band), the wake-up's settledness (0.36 mV over the
-last 10 us of a hold) and time points (15,763), the peak supply current from EN (19.3 mA), the
-second load step (11.4 mV), ringing (below 0.001 mV), the current after a 5 ohm short (44.7 mA),
+last 10 us of a hold) and time points (15,787), the peak supply current from EN (19.3 mA), the
+second load step (11.4 mV), ringing (below 0.001 mV), the current after a 5 ohm short (43.0 mA),
 bias_ok at VIN 1.39 V, the error after the mode changes (2.2 mV) and after a brownout (2.2 mV),
 the overshoot after an overload release (15.0 mV), the codes after a power-up with EN high on a
 10 us and on a 100 us ramp (0 codes), the time to 1% after the mode changes (110.3 us at
@@ -73,7 +73,7 @@ slow_cold), CAL_DONE after every mode change, bias_ok on power-up ramps (first h
 current (1.47 to 2.68 uA), the operating points of the quiescent-current, PSRR and local-loop
 benches, the dropout pull-down's current in regulation (5 nA), the trim range on eight samples,
 and the comparator's decisions at 1 mV and at a 1.34 V supply (54 ns). Missed: the settledness
-after the mode changes (0.59 mV over 10 us against 0.5 mV, at fast_hot after the overload
+after the mode changes (0.61 mV over 10 us against 0.5 mV, at fast_hot after the overload
 release). Every miss stands in `signoff/pending` with its figure and cause,
 and the failure notes and the design review record what was tried.
 
@@ -108,9 +108,10 @@ sign-off command `signoff`, which this project does not contain and which must b
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 18.2
-minutes of wall time and 135 CPU minutes (134 user, 1 system), and its sign-off run ends with
-`SIGNOFF OPEN`.
+One run of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 21.7
+minutes of wall time and 162 CPU minutes (161 user, 1 system), and its sign-off run ends with
+`SIGNOFF OPEN`. A run of the commit before the limit amplifier's last change took 18.2 minutes
+and 135 CPU minutes.
 One wake-up run takes 1.7 to 3.5 CPU minutes and about 16,000 time points.
 
 ## Files
