@@ -98,8 +98,7 @@ The search keeps a bit when the comparator finds N2 above VREF, because a higher
 
 Three things make the ramp start at once and end without a tail. In calibration the opened
 plate of C_M is held, through a transmission gate, at the gate that a 1/1600 copy of the pass
-device needs for 1.6 mA, so on
-release N1 starts within 0.1 V above and 0.25 V below its light-load value at every corner,
+device needs for 1.6 mA, so on release N1 starts within 0.1 V above and 0.25 V below its light-load value at every corner,
 and the driver meets a gate near the light-load one. The soft-start devices are the fb devices'
 twins, so fb follows ss without offset. During the ramp C_M carries 10 pF times the output's
 slope into N1; the limiter feeds three copies of the ramp current, 2 C_M / C_ss of it, through

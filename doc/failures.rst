@@ -165,8 +165,8 @@ A plate that followed N1 drew 0.5 A at fast_hot
    slow_cold. The plate is now held at the gate that a 1/1600 copy of the pass device needs for
    1.6 mA (0.76 V at slow_cold and 1.62 V, 1.24 V at tt, 1.59 V at fast_hot), which is within
    0.1 V above and 0.25 V below N1's light-load value at each corner: no spike, and 109.6 us at
-   slow_cold. The slow_cold figure was first recorded as 0.92 V, and at slow_cold the plate did
-   not reach it (below, the plate switch could not pass it).
+   slow_cold. The slow_cold figure was first recorded as 0.92 V; a power-up at slow_cold and
+   1.62 V read 0.76 V at the diode, and the plate itself stayed near ground (the note below).
 
 The C_M plate was not held at slow_cold
    After a power-up on a 100 us ramp at slow_cold, VOUT overshot to 1215 mV at the end of the
@@ -180,7 +180,8 @@ The C_M plate was not held at slow_cold
    back at 10 mV/us and reached the light-load level only after the ramp had ended. The switch
    is now a transmission gate: the plate follows the diode (0.76 V), N1 starts at 0.81 V on
    release, and the same power-up reaches 1199.8 mV with no overshoot. In the modes bench at
-   slow_cold the time to 1% fell from 178 to 110.3 us and the change over the last 10 us from
+   slow_cold, in a run that also had the n1 changes of the note on the calibrated offset, the
+   time to 1% fell from 178 to 110.3 us and the change over the last 10 us from
    0.86 to 0.37 mV; the wake's enable to 1% at slow_cold went from 112.6 to 111.0 us.
 
 The peak supply current from EN moved 1.5 times over the corners
@@ -344,7 +345,8 @@ The sense node ended 60 mV above VOUT
 
 The limit loop had 38 degrees of margin
    The integrating zero of the limit amplifier sat too high, and a mirror pole lay near 6 MHz.
-   The loads are 0.42/0.5 um, the tail 0.125 uA, and the zero is set by 100 kohm and 1.8 pF.
+   The loads were made 0.42/0.5 um (1/1 um since, the next note), the tail 0.125 uA, and the
+   zero is set by 100 kohm and 1.8 pF.
 
 The limit loop had 34.7 degrees of margin in one mismatch sample
    In the record of the limit with eight samples, sample 6 had the lowest margin of the limit
@@ -352,7 +354,8 @@ The limit loop had 34.7 degrees of margin in one mismatch sample
    and a 5 ohm short of 51.3 mA. Its operating point at the loop's probe showed the limit
    amplifier's pair at 147 and 19 nA of its 165 nA tail (79 and 58 nA in sample 5), R_lim's top
    78 mV above VREF, and the input device's gm 4.3 uS against 2.4 uS: the 0.42/0.5 um lvt loads
-   of its mirror carried a threshold mismatch of about 60 mV. The offset raised the trip and the
+   of its mirror carried a threshold mismatch of about 60 mV (from the 7.7:1 ratio of their
+   currents in weak inversion). The offset raised the trip and the
    unbalanced pair the loop's gain, so it crossed at 7.5 MHz. The loads are now 1/1 um: in eight
    samples at fast_hot and -20 C the margin is 47.5 to 56.4 deg, the trip 36.1 to 39.3 mA
    (sigma 1.25 against 1.68 mA) and the short 45.6 to 49.4 mA, with 54.6 deg on nominal

@@ -125,8 +125,8 @@ xcm8 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * In calibration the opened plate of c_m is held at the gate that a 1/1600 copy of the pass
 * device, one 4 um finger diode-connected at 1 uA, needs for 1.6 mA of load: 0.76 V at
 * slow_cold and 1.62 V, 1.24 V at tt and 1.59 V at fast_hot, within 0.1 V above and 0.25 V below
-* where n1 sits at light load. On release n1 starts there, so the driver meets a gate close to the light-load one and
-* the ramp starts at once; a plate held at vin left n1 to slew 0.7 V down first, and a plate that
+* where n1 sits at light load. On release n1 starts there, so the driver meets a gate close to
+* the light-load one and the ramp starts at once; a plate held at vin left n1 to slew 0.7 V down first, and a plate that
 * followed n1 put the gate 1 V low at fast_hot. The 1 uA flows only in calibration.
 xphd cmh cmh vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphs cmh nbias phe vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
