@@ -75,13 +75,21 @@ meas tran vin_ok_fall_V find v(vin2) at=t_fall
 let high1 = (v(okb1) gt 0.5*v(vin1)) and (v(vin1) gt 0.8)
 let high3 = (v(okb3) gt 0.5*v(vin3)) and (v(vin3) gt 0.8)
 let high4 = (v(okb4) gt 0.5*v(vin4)) and (v(vin4) gt 0.8)
-let last = length(high1) - 1
-let before = last - 1
-let edges1 = mean(abs(high1[1,$&last] - high1[0,$&before])) * last
-let edges3 = mean(abs(high3[1,$&last] - high3[0,$&before])) * last
-let edges4 = mean(abs(high4[1,$&last] - high4[0,$&before])) * last
-let ok_enable_edges = edges1
-let ok_ramp_edges = max(edges3, edges4)
+let edge_level = high1
+.endc
+.include measure/edges.inc
+.control
+let ok_enable_edges = edge_count
+let edge_level = high3
+.endc
+.include measure/edges.inc
+.control
+let edges3 = edge_count
+let edge_level = high4
+.endc
+.include measure/edges.inc
+.control
+let ok_ramp_edges = max(edges3, edge_count)
 
 * lowest vin at which bias_ok is ever high on the ramps
 let vin_ok_10us_V = vecmin(v(vin3) * high3 + 10 * (1 - high3))

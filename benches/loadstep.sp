@@ -17,15 +17,15 @@ meas tran low_first min v(vout) from=5u to=40u
 meas tran high min v(vout) from=5u to=5.01u
 meas tran peak max v(vout) from=40u to=60u
 meas tran low_second min v(vout) from=60u to=100u
-meas tran ring_pp pp v(vout) from=90u to=100u
-meas tran ring_start find v(vout) at=90u
-meas tran ring_end find v(vout) at=100u
 let undershoot_mV = 1000 * (settled - min(low_first, low_second))
 let overshoot_mV = 1000 * (peak - settled)
 let second_undershoot_mV = 1000 * (settled - low_second)
-* what is left once the monotonic recovery across the window is taken out is ringing; the
-* magnitude is taken because interpolation leaves a residue of either sign near 1e-8 V
-let ring_mV = 1000 * abs(ring_pp - abs(ring_end - ring_start))
+let ring_signal = v(vout)
+set ring_from = "90u"
+set ring_to = "100u"
+.endc
+.include measure/ring.inc
+.control
 print undershoot_mV overshoot_mV second_undershoot_mV ring_mV
 .endc
 .end

@@ -1,0 +1,87 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import wake  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run(deck):
+    """Figures that ngspice prints for a deck of tests/cases, with its output."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=CASES, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    return wake.figures(output), output
+
+
+def test_ring_of_a_known_triangle():
+    found, _ = run("measure_ring.sp")
+    assert found["triangle_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_ring_ignores_a_recovery_of_either_sign():
+    found, _ = run("measure_ring.sp")
+    assert found["rising_mv"] < 0.01
+    assert found["falling_mv"] < 0.01
+
+
+def test_ring_outside_the_window_is_not_counted():
+    found, _ = run("measure_ring.sp")
+    assert found["early_mv"] < 0.01
+
+
+def test_ring_without_a_signal_fails():
+    found, output = run("measure_ring_missing.sp")
+    assert "ring_mv" not in found
+    assert "no such vector" in output
+
+
+def test_edges_of_known_levels():
+    found, _ = run("measure_edges.sp")
+    assert found["one_edges"] == 1
+    assert found["three_edges"] == 3
+    assert found["glitch_edges"] == 3
+    assert found["low_edges"] == 0
+
+
+def test_edges_without_a_level_fails():
+    found, output = run("measure_edges_missing.sp")
+    assert "edge_count" not in found
+    assert "Error" in output
+
+
+def test_settling_times_of_a_rise_and_an_overshoot():
+    found, _ = run("measure_settle.sp")
+    assert found["forward_rise_us"] == pytest.approx(99, abs=0.5)
+    assert found["forward_overshoot_us"] == pytest.approx(49, abs=0.5)
+    assert found["forward_drift_us"] == 0
+    assert found["forward_overshoot_peak_mv"] == pytest.approx(60, abs=0.1)
+
+
+def test_settling_drift_and_error_over_the_last_reads():
+    found, _ = run("measure_settle.sp")
+    assert found["forward_drift_settle_mv"] == pytest.approx(1.0, abs=0.01)
+    assert found["forward_worst_settle_mv"] == pytest.approx(1.0, abs=0.01)
+    assert found["forward_worst_error_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_settling_worst_in_either_order_of_events():
+    found, _ = run("measure_settle.sp")
+    assert found["forward_worst_us"] == pytest.approx(99, abs=0.5)
+    assert found["reverse_worst_us"] == pytest.approx(99, abs=0.5)
+    assert found["reverse_rise_us"] == pytest.approx(99, abs=0.5)
+    assert found["reverse_overshoot_us"] == pytest.approx(49, abs=0.5)
+    assert found["reverse_worst_error_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("deck", ["measure_settle_garbled.sp", "measure_settle_missing.sp"])
+def test_settling_with_a_bad_input_fails(deck):
+    found, output = run(deck)
+    assert not any(name.startswith("band_worst") or name.startswith("worst") for name in found)
+    assert "Error" in output
