@@ -168,6 +168,21 @@ xf3copy p3 f3b vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96
 xf3pd p3 p3 vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=1.16 as=2.32 pd=9.16 ps=12.32
 xf3src out p3 vin vin sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
+* supply feedforward into n2
+* With n2 near 0.14 V the two sinks above load it to ground at three times their flat output
+* conductance, so n2 and the gate lag the supply ripple. A source from vin whose gate is held to
+* ground above about 13 khz returns that conductance as a current, and a cascode on ncas passes
+* it only while n2 is below about 0.35 V, so it acts at slow_cold and idles where n2 sits higher.
+* 0.23 ua at slow_cold from a weakly inverted diode, so stage two keeps most of its current
+xripsink ripple_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xripdiode ripple_bias ripple_bias vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 mohm into 6 to 7 pf of gate
+xripres ripple_bias ripple_gate vss sky130_fd_pr__res_high_po w=0.35 l=1080
+xripcap vss ripple_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+* gm 4.5 us at slow_cold against the sinks' 4.7 us
+xripsrc ripple_drain ripple_gate vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xripcas out ncas ripple_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ff1 and ff2, push and pull into n3, reaching n2 through c_f
 xffb ffa fbg tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xfref n3 ref tailf tailf sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
