@@ -148,7 +148,7 @@ xm2off s2b nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 
 xm3 p2 p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xm4 out p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * 7 ua sink (5 to 10 ua over the corners), about twice what r2 draws with n2 between ground
-* and vref, so stage two sources 2 to 9 ua in regulation and in calibration
+* and vref, so at 20 ma stage two sources 1.2 ua at slow_cold, 4.5 ua at tt and 8.5 ua at fast_hot
 xm5 out nsink vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=8 ad=10.44 as=11.6 pd=76.64 ps=86.22
 * 400 kohm load to vin
 * sets the ff3 gain and the n2 pole, and lets the gate follow vin at 100 khz
@@ -171,12 +171,14 @@ xf3src out p3 vin vin sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=2.32 as=3.48 pd=1
 * supply feedforward into n2
 * With n2 near 0.14 V the two sinks above load it to ground at three times their flat output
 * conductance, so n2 and the gate lag the supply ripple. A source from vin whose gate is held to
-* ground above about 13 khz returns that conductance as a current, and a cascode on ncas passes
-* it only while n2 is below about 0.35 V, so it acts at slow_cold and idles where n2 sits higher.
-* 0.23 ua at slow_cold from a weakly inverted diode, so stage two keeps most of its current
+* ground above 11 to 13 khz returns that conductance as a current. A cascode on ncas passes it
+* only while n2 is near ground, so it acts at slow_cold and is off at tt and fast_hot, where n2
+* sits at 0.67 and 1.23 V at 20 ma.
+* 0.23 ua at slow_cold, 0.35 ua at tt and 0.51 ua at fast_hot, from a weakly inverted diode so
+* that stage two keeps most of its current
 xripsink ripple_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xripdiode ripple_bias ripple_bias vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 mohm into 6 to 7 pf of gate
+* 1 mohm against the gate capacitor
 xripres ripple_bias ripple_gate vss sky130_fd_pr__res_high_po w=0.35 l=1080
 xripcap vss ripple_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
 * gm 4.5 us at slow_cold against the sinks' 4.7 us
