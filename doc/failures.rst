@@ -81,12 +81,25 @@ The dropout pull-down drew current in regulation at slow_cold
    below about 115 mV, and the stage two sink was raised to 7 uA so that stage two still
    conducts with N2 at 0.14 V. The pull-down now leaks at most 5 nA in regulation.
 
-The supply rejection at slow_cold depended on the dropout pull-down
-   With the pull-down off in regulation, PSRR at slow_cold fell from 36.2 to 25.4 dB. N2 sits
-   at 0.14 V there, where the FF3 sink (3.2 uS) and the stage two sink (1.6 uS) load it to
-   ground against 2.6 uS to VIN, so N2, and the gate with it, follows only about a third of
-   the ripple. Longer and shorter sink mirrors gave 21.9 and 24.3 dB, and an FF3 output of
-   3:1 gave 26.2 dB at a margin of 51 degrees. This case is open.
+The supply rejection at slow_cold was set by N2's conductance to ground
+   With the pull-down off in regulation, PSRR at slow_cold fell from 36.2 to 25.6 dB, and the
+   recorded cause (N2 following a third of the ripple) was wrong. N2 sits at 0.14 V there, with
+   the gate at 0.56 V. The stage two sink (VDS 142 mV, vdsat 54 mV) and the FF3 sink (vdsat
+   64 mV) are saturated, but at about 6.5 Ut of VDS their output conductance (1.62 and 3.13 uS)
+   is three times its flat value, against 2.6 uS from R2 and the PMOS sources to VIN. The loop
+   gain at 100 kHz is 12 dB and the gate follows VIN at 1.054 at -11 degrees, so the pass
+   device's VSG ripple is 0.141 of VIN, mostly in quadrature, and the rejection follows beta
+   gm_FF3 over N2's conductance to ground (26.1 dB predicted). Longer and shorter sink mirrors
+   gave 21.9 and 24.3 dB, an FF3 output of 3:1 gave 26.2 dB at a margin of 51 degrees, and a pass
+   device 1.5 and 2 times wider gave 30.3 and 32.4 dB but 45.7 and 39.8 degrees at 20 mA. A
+   source from VIN now returns the sinks' conductance to N2 as a current: a weakly inverted PMOS
+   at 0.23 uA (gm 4.5 uS against the sinks' 4.75 uS) whose gate is held to ground above 11 to
+   13 kHz by 1 Mohm and an NMOS gate capacitor, reaching N2 through an NMOS on the cascode line
+   that is off at tt and fast_hot (N2 at 0.67 and 1.23 V). A 1:4 copy of the amplifier's bias
+   diode as the source gave 28.5 dB: at 0.69 uA it halved stage two's current, and its gate's
+   24 kHz pole led the injected current by 11 degrees. The PSRR at slow_cold is now 46.4 dB with
+   a VSG ripple of 0.061 of VIN. The feedforward's gain sits on a null (0.18 and 0.30 uA gave
+   37.5 and 38.7 dB), and at ss_cold_low, where the sinks load N2 with 10.9 uS, it leaves 26.4 dB.
 
 The trim code at slow_cold was 11 codes below the DC search's
    The search cleared bit 4 although the code of the DC search (26) lies above 16. Two causes
