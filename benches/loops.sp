@@ -1,6 +1,7 @@
-* kalstart local loops: the limiter's sense equaliser and the soft-start current loop, at 20 ma
+* kalstart local loops: the limiter's sense equaliser and the soft-start current loop at 20 ma,
+* and its low-voltage sink in a 5 ohm short
 
-.param vcg=0 icg=0 vsg=0 isg=0
+.param vcg=0 icg=0 vsg=0 isg=0 vlg=0 ilg=0 gshort=0
 .include board.spice
 .include pins.spice
 .include probe_core.spice
@@ -9,8 +10,10 @@
 vsupply vsup 0 {vdd}
 vrefsrc vrefs 0 0.6
 xdut vin 0 vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp
-+ cgd cgp sgd sgp probe_limiter
++ cgd cgp sgd sgp lgd lgp probe_limiter
 rload vout 0 60
+vgshort gshort 0 dc {gshort}
+bshort vout 0 i = v(vout) * v(gshort)
 
 * probes
 * x on the amplifier's side, y on the gate it drives
@@ -18,6 +21,8 @@ vpcg cgp cgd dc 0 ac {vcg}
 ipcg 0 cgd dc 0 ac {icg}
 vpsg sgp sgd dc 0 ac {vsg}
 ipsg 0 sgd dc 0 ac {isg}
+vplg lgp lgd dc 0 ac {vlg}
+iplg 0 lgd dc 0 ac {ilg}
 
 .include trim_search.inc
 
@@ -50,5 +55,22 @@ alterparam isg = 1
 reset
 ac dec 20 100 1g
 wrdata loop_ss_i.txt v(sgd) v(sgp) i(vpsg)
+
+* the sink runs only once the cascode has no headroom, so it is broken in a short
+alterparam isg = 0
+alterparam gshort = 0.2
+alterparam vlg = 1
+reset
+op
+let short_vout_V = v(vout)
+let short_sense_offset_mV = 1000 * (v(xdut.xcore.sense) - v(vout))
+print short_vout_V short_sense_offset_mV
+ac dec 20 100 1g
+wrdata loop_sink_v.txt v(lgd) v(lgp) i(vplg)
+alterparam vlg = 0
+alterparam ilg = 1
+reset
+ac dec 20 100 1g
+wrdata loop_sink_i.txt v(lgd) v(lgp) i(vplg)
 .endc
 .end

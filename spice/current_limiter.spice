@@ -1,9 +1,9 @@
 * kalstart current limiter with soft-start
 
-* the loops bench breaks the sense equaliser at the cascode gate and the soft-start loop at
-* the follower gate; the level above joins each pair
+* the loops bench breaks the sense equaliser at the cascode gate, the soft-start loop at the
+* follower gate and the low-voltage sink at its gate; the level above joins each pair
 .subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb cal
-+ cgate cgate_casc sgate sgate_fol ramp
++ cgate cgate_casc sgate sgate_fol ramp lgate lgate_sink
 
 * enable
 xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -46,10 +46,37 @@ xcdno cgate cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.2 pF sets the dominant pole of the equaliser loop, 69 to 76 deg at 6 to 11 MHz with 20 mA
 xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 160/0.35 lvt so that sense follows vout down to about 0.63 V in an overload; below that the replica
-* sees less vsd than the main device and a 5 ohm short draws about 1.2 times the trip
+* 160/0.35 lvt so that sense follows vout down to about 0.63 V in an overload; the low-voltage
+* sink below takes sense further down
 xcasc sense_c cgate_casc sense sense sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
+
+* low-voltage sink
+* Below about 0.63 V of vout the cascode runs out of headroom, and the replica would see less vsd
+* than the main device, which draws about 1.2 times the trip in a 5 ohm short. A regular pmos pair
+* compares sense with vout down to 0 V and drives a second mirror input straight from sense. Its
+* sense side is twice as wide, so it stays off while the cascode holds sense at vout.
+xlvtail lvtail ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlvs lvd sense lvtail vin sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=9.16 ps=18.32
+xlvo lgate vout lvtail vin sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlvd lvd lvd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlvm lgate lvd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds the sink off where the pair has no headroom, with vout near vin
+xlvpd lgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlvc lgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* the same unit fingers and 10:1 ratio as the cascode's mirror, the two outputs summed into rpmir
+xsnlow sense lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60
++ ad=43.5 as=44.95 pd=317.4 ps=327.98
+xsnlout rpmir lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6
++ ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * sense mirror
 * wide diode keeps sense_c near 0.56 V at the trip, so the cascode keeps its headroom

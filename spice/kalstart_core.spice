@@ -2,13 +2,13 @@
 
 .subckt kalstart_core vin vss vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp
 xcore vin vss vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp fb fb gate gate cg cg sg sg
-+ kalstart_analog
++ lg lg kalstart_analog
 .ends kalstart_core
 
-* the loop benches reach the feedback tap, the pass gate and the limiter's two local loops
+* the loop benches reach the feedback tap, the pass gate and the limiter's three local loops
 * through these port pairs
 .subckt kalstart_analog vin vss vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp
-+ fb_div fb_amp gate_drv gate_pass cgate_amp cgate_casc sgate_amp sgate_fol
++ fb_div fb_amp gate_drv gate_pass cgate_amp cgate_casc sgate_amp sgate_fol lgate_amp lgate_sink
 
 * logic inputs
 xben en vss vss vin vin en_i sky130_fd_sc_hd__buf_2
@@ -36,7 +36,7 @@ xamp vin vss vref ss fb_amp vout n2 ib_amp trimp trimn cal_i ramp lim error_amp
 xdrv vin vss n2 gate_drv ib_drv drv_en lim gate_driver
 xpass vin gate_pass vout sense pass_device
 xlim vin vss sense vout vref ib_lim lim ss ss_rst_i en_i fb_div cal_i
-+ cgate_amp cgate_casc sgate_amp sgate_fol ramp current_limiter
++ cgate_amp cgate_casc sgate_amp sgate_fol ramp lgate_amp lgate_sink current_limiter
 xcmp vin vss n2 vref strobe_i q cal_comparator
 xdac vin vss ib_dac d5_i d4_i d3_i d2_i d1_i d0_i trimp trimn trim_dac
 xdiv vout fb_div vss divider
