@@ -92,8 +92,8 @@ xrpout rlim rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 * limit resistor
 * 16 kohm, N 100 and the 10:1 mirror give a static trip of 32 to 40 mA over the corners, 35 mA at tt
 * it sits below 40 mA because a short draws 1.17 to 1.22 times the trip and must stay under 50 mA
-xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=5.6
-xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=8.83
+xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=4.87
+xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=7.68
 
 * limit amplifier
 * 0.125 uA tail, 100 kohm and 1.8 pF put the zero near 0.9 MHz for about 55 deg with the 10 pF gate
