@@ -65,12 +65,13 @@ op
 let short_vout_V = v(vout)
 let short_sense_offset_mV = 1000 * (v(xdut.xcore.sense) - v(vout))
 print short_vout_V short_sense_offset_mV
-ac dec 20 100 1g
+* the sink's pair drives a high-impedance gate, so its dominant pole sits far below 100 Hz
+ac dec 20 1m 1g
 wrdata loop_sink_v.txt v(lgd) v(lgp) i(vplg)
 alterparam vlg = 0
 alterparam ilg = 1
 reset
-ac dec 20 100 1g
+ac dec 20 1m 1g
 wrdata loop_sink_i.txt v(lgd) v(lgp) i(vplg)
 .endc
 .end
