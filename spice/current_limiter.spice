@@ -71,6 +71,7 @@ xlvpd lgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.8 pF with the sink's gates, 50 to 68 deg at 3 to 6 MHz in a 5 ohm short
 xlvc lgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * the same unit fingers and 10:1 ratio as the cascode's mirror, the two outputs summed into rpmir
 xsnlow sense lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60
@@ -90,8 +91,8 @@ xrpout rlim rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * limit resistor
-* 16 kohm, N 100 and the 10:1 mirror give a static trip of 32 to 40 mA over the corners, 35 mA at tt
-* it sits below 40 mA because a short draws 1.17 to 1.22 times the trip and must stay under 50 mA
+* about 14 kohm, N 100 and the 10:1 mirror give a trip of 36 to 43 mA over the corners at -20 and
+* 85 C, 39 mA at tt; a 5 ohm short draws 0.92 to 1.02 times the trip on nominal devices
 xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=4.87
 xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=7.68
 
