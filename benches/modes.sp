@@ -40,13 +40,30 @@ bload vout 0 i = v(vout) * v(gload)
 
 .control
 save v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ i(lbond)
 tran 20n 1735u 0 0.2u
 
+* every rise of en or bias_ok, to the read of its mode change
+* The power-ups and the brownout start where bias_ok rises, the re-enables at the en edge.
+* The re-enable at 400 us is cut by en falling at 465 us, so it is judged to there.
+set inrush_events = ( powerup_fast reenable ramp_reenable brownout powerup_slow )
+compose inrush_starts values 0 400e-6 470e-6 750e-6 1332e-6
+compose inrush_reads values 335e-6 465e-6 620e-6 990e-6 1730e-6
+compose inrush_waits values 1 0 0 1 1
+.endc
+
+.include measure/inrush.inc
+
+.control
 * each event, from its start to the end of its hold
 * The holds after the power-ups and the overload release run 300 us: at 0.1 mA the loop crosses
 * over at 4.5 to 6.7 kHz, and after a step from 20 to 0.1 mA VOUT still moves more than 0.5 mV
 * in 10 us 180 us (tt) and 190 us (slow_cold) after the step.
-compose starts values 10e-6 470e-6 810e-6 1010.1e-6 1432e-6
+* The brownout and the slow power-up are timed from bias_ok rising, where their sequence restarts,
+* and the fast power-up from the end of its 10 us ramp.
+let brownout_restart = 1e-6 * brownout_origin_us
+let slow_restart = 1e-6 * powerup_slow_origin_us
+compose starts values 10e-6 470e-6 $&brownout_restart 1010.1e-6 $&slow_restart
 compose reads values 335e-6 620e-6 990e-6 1310e-6 1730e-6
 let k = 0
 let worst_error = 0
@@ -130,8 +147,11 @@ print powerup_fast_error_mV powerup_fast_time_us ramp_reenable_error_mV ramp_ree
 print brownout_error_mV brownout_time_us overload_error_mV overload_time_us overload_overshoot_mV
 print powerup_slow_error_mV powerup_slow_time_us powerup_fast_code powerup_slow_code
 print powerup_fast_settle_mV ramp_reenable_settle_mV brownout_settle_mV overload_settle_mV powerup_slow_settle_mV
+let peak_supply_mA = inrush_peak_mA
+let slope_mV_us = inrush_slope_mV_us
 print mode_error_mV mode_time_us mode_settle_mV bias_ok_V done_V cmp_V time_points
+print peak_supply_mA slope_mV_us
 rusage all
-wrdata modes_wave.txt v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata modes_wave.txt v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cal_done) i(lbond) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

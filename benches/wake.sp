@@ -34,6 +34,17 @@ save v(vout) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i
 + v(xdut.gate) v(xdut.xcore.ss)
 tran 20n 1272u 0 0.2u
 
+* the first wake-up and the warm re-enable, each from its en edge
+set inrush_events = ( wake rewake )
+compose inrush_starts values 10e-6 1110e-6
+compose inrush_reads values 300e-6 1270e-6
+compose inrush_waits values 0 0
+.endc
+
+.include measure/inrush.inc
+
+.control
+
 * settled values, read at the end of each hold
 let worst = 0
 let settle = 0
@@ -122,7 +133,9 @@ meas tran done_V find v(cal_done) at=1268u
 meas tran cmp_V find v(cmp) at=1268u
 let time_points = length(time)
 print vout_mV vout_error_mV settle_mV bias_ok_V t_ready_us peak_supply_mA
+let slope_mV_us = inrush_slope_mV_us
 print rewake_error_mV rewake_peak_mV rewake_time_us trim_code rewake_code done_V cmp_V time_points
+print slope_mV_us
 rusage all
 wrdata wake_wave.txt v(vout) v(xdut.gate) v(xdut.xcore.ss) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

@@ -181,15 +181,48 @@ xrfss ramp ss rftail rftail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 xrfref vss vref rftail rftail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * soft-start capacitor
-* lvt pmos gates to vin, inverted by at least 0.5 V while ss runs up to vref at every corner; their
-* oxide moves a few per cent over the corners where a mim capacitor moves 11%, which at slow_cold
-* (resistor high, capacitor high) and fast_hot (both low) added to the resistor's own spread.
+* Native 3.3 V nmos gates to vss, inverted from ss at 0 V, so the ramp no longer follows the supply.
+* A unit holds 0.141 to 0.154 pF at 0 V, 0.158 to 0.164 pF at 0.2 V and 0.167 to 0.171 pF at 0.6 V
+* over the corners. The varactor and a pmos in accumulation with its well at vss fall to a fifth or
+* less of their 0.6 V value near 0 V, and a mim capacitor moves 11.5% over the corners on top of
+* the resistor's spread. The model bins the whole width, so the units are 100 um wide.
 * About 6 pF with the amplifier's soft-start gates; 50 nA gives 8.5 mV/us at slow_cold and
 * 10 mV/us at fast_hot, so the output ramps at 17 to 20 mA into 1 uF
-xcss1 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xcss2 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xcss3 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xcss4 vin ss vin vin sky130_fd_pr__pfet_01v8_lvt w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xcss1 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss2 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss3 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss4 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss5 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss6 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss7 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss8 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss9 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss10 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss11 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss12 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss13 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss14 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss15 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss16 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss17 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss18 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss19 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss20 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss21 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss22 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss23 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss24 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss25 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss26 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss27 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss28 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss29 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss30 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss31 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss32 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss33 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss34 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+xcss35 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
 
 * start from the output
 * While ss_rst is high, ss sits on a tap of its own at half of vout, so the ramp starts

@@ -1,0 +1,82 @@
+* supply current and output slope from each start to ready
+* The deck sets the variable inrush_events to the events' names and the vectors inrush_starts,
+* inrush_reads and inrush_waits, one entry an event. An event whose wait is 1 starts where
+* bias_ok next rises through 0.7 V after its start, one whose wait is 0 at its start (an EN edge).
+* Ready is VOUT's last entry into 1% of its value at the read. Each event prints its peak
+* VIN current, its steepest rise of VOUT over 1 us, and the time from its start to ready.
+
+.control
+set inrush_plot = $curplot
+
+* vout on a uniform grid, for its rise over each microsecond
+linearize v(vout)
+let inrush_vout = v(vout)
+let inrush_grid = time[1] - time[0]
+let inrush_span = floor(1e-6 / inrush_grid + 0.5)
+let inrush_points = length(inrush_vout)
+let inrush_rise = (inrush_vout[inrush_span, inrush_points - 1] - inrush_vout[0, inrush_points - 1 - inrush_span]) / (inrush_span * inrush_grid)
+let inrush_first = time[0]
+set inrush_uniform = $curplot
+setplot $inrush_plot
+let inrush_rise = {$inrush_uniform}.inrush_rise
+let inrush_first = {$inrush_uniform}.inrush_first
+let inrush_grid = {$inrush_uniform}.inrush_grid
+let inrush_span = {$inrush_uniform}.inrush_span
+
+let inrush_peak_mA = 0
+let inrush_slope = 0
+let inrush_index = 0
+foreach event $inrush_events
+  let origin = inrush_starts[inrush_index]
+  let read = inrush_reads[inrush_index]
+  if inrush_waits[inrush_index] > 0.5
+    meas tran ok_rise when v(bias_ok)=0.7 rise=1 from=$&origin to=$&read
+    let origin = ok_rise
+  end
+
+  meas tran late find v(vout) at=$&read
+  meas tran high max v(vout) from=$&origin to=$&read
+  meas tran low min v(vout) from=$&origin to=$&read
+  let band_high = 1.01 * late
+  let band_low = 0.99 * late
+  let ready = origin
+  if high > band_high
+    meas tran t_fall when v(vout)=band_high fall=last from=$&origin to=$&read
+    let ready = t_fall
+  end
+  if low < band_low
+    meas tran t_rise when v(vout)=band_low rise=last from=$&origin to=$&read
+    if t_rise > ready
+      let ready = t_rise
+    end
+  end
+
+  * an output that never leaves the band is judged over the whole hold
+  let until = ready
+  if ready - origin < 2e-6
+    let until = read
+  end
+  meas tran peak max i(lbond) from=$&origin to=$&until
+  let first = floor((origin - inrush_first) / inrush_grid)
+  let last = floor((until - inrush_first) / inrush_grid) - inrush_span
+  if last < first
+    let last = first
+  end
+  let slope = vecmax(inrush_rise[first, last])
+
+  let {$event}_origin_us = 1e6 * origin
+  let {$event}_ready_us = 1e6 * (ready - origin)
+  let {$event}_peak_mA = 1000 * peak
+  let {$event}_slope_mV_us = 1e-3 * slope
+  print {$event}_origin_us {$event}_ready_us {$event}_peak_mA {$event}_slope_mV_us
+  if 1000 * peak > inrush_peak_mA
+    let inrush_peak_mA = 1000 * peak
+  end
+  if 1e-3 * slope > inrush_slope
+    let inrush_slope = 1e-3 * slope
+  end
+  let inrush_index = inrush_index + 1
+end
+let inrush_slope_mV_us = inrush_slope
+print inrush_peak_mA inrush_slope_mV_us
+.endc
