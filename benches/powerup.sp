@@ -35,7 +35,7 @@ vgload gload 0 pwl(0 0 602u 0 602.1u 0.1 625u 0.1 625.1u 0)
 bload vout 0 i = v(vout) * v(gload)
 
 .control
-save v(vout) v(bias_ok) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(lbond) v(xdut.xcore.ss)
+save v(vout) v(bias_ok) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(lbond) v(xdut.xcore.ss) v(xdut.gate)
 tran 20n 1900u 0 0.2u
 
 * each power-up, from bias_ok rising to its read 300 us later at the earliest
@@ -57,12 +57,13 @@ foreach event $inrush_events
   meas tran late find v(vout) at=$&read
   meas tran done find v(cal_done) at=$&read
   let {$event}_error_mV = 1000 * abs(late - 1.2)
-  let {$event}_time_us = {$event}_ready_us
+  let ready = {$event}_ready_us
+  let {$event}_time_us = ready
   if abs(late - 1.2) > worst_error
     let worst_error = abs(late - 1.2)
   end
-  if {$event}_ready_us > worst_time
-    let worst_time = {$event}_ready_us
+  if ready > worst_time
+    let worst_time = ready
   end
   if done < done_low
     let done_low = done
@@ -96,6 +97,6 @@ print powerup_300us_error_mV powerup_300us_time_us powerup_1ms_error_mV powerup_
 print powerup_error_mV powerup_time_us powerup_300us_code powerup_1ms_code done_V
 print peak_supply_mA slope_mV_us time_points
 rusage all
-wrdata powerup_wave.txt v(vout) v(xdut.xcore.ss) v(bias_ok) v(cal_done) i(lbond)
+wrdata powerup_wave.txt v(vout) v(xdut.xcore.ss) v(bias_ok) v(cal_done) i(lbond) v(xdut.gate)
 .endc
 .end
