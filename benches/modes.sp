@@ -40,12 +40,13 @@ bload vout 0 i = v(vout) * v(gload)
 
 .control
 save v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ i(lbond)
++ i(lbond) v(gload)
 tran 20n 1735u 0 0.2u
 
 * every rise of en or bias_ok, to the read of its mode change
 * The power-ups and the brownout start where bias_ok rises, the re-enables at the en edge.
 * The re-enable at 400 us is cut by en falling at 465 us, so it is judged to there.
+let inrush_load = v(vout) / 12e3 + v(vout) * v(gload)
 set inrush_events = ( powerup_fast reenable ramp_reenable brownout powerup_slow )
 compose inrush_starts values 0 400e-6 470e-6 750e-6 1332e-6
 compose inrush_reads values 335e-6 465e-6 620e-6 990e-6 1730e-6
@@ -148,9 +149,10 @@ print brownout_error_mV brownout_time_us overload_error_mV overload_time_us over
 print powerup_slow_error_mV powerup_slow_time_us powerup_fast_code powerup_slow_code
 print powerup_fast_settle_mV ramp_reenable_settle_mV brownout_settle_mV overload_settle_mV powerup_slow_settle_mV
 let peak_supply_mA = inrush_peak_mA
+let excess_mA = inrush_excess_mA
 let slope_mV_us = inrush_slope_mV_us
 print mode_error_mV mode_time_us mode_settle_mV bias_ok_V done_V cmp_V time_points
-print peak_supply_mA slope_mV_us
+print peak_supply_mA excess_mA slope_mV_us
 rusage all
 wrdata modes_wave.txt v(vout) v(xdut.xcore.ss) v(xdut.xcore.lim) v(xdut.gate) v(bias_ok) v(cal_done) i(lbond) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

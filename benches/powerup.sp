@@ -35,10 +35,11 @@ vgload gload 0 pwl(0 0 602u 0 602.1u 0.1 625u 0.1 625.1u 0)
 bload vout 0 i = v(vout) * v(gload)
 
 .control
-save v(vout) v(bias_ok) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(lbond) v(xdut.xcore.ss) v(xdut.gate)
+save v(vout) v(bias_ok) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(lbond) v(xdut.xcore.ss) v(xdut.gate) v(gload)
 tran 20n 1900u 0 0.2u
 
 * each power-up, from bias_ok rising to its read 300 us later at the earliest
+let inrush_load = v(vout) / 12e3 + v(vout) * v(gload)
 set inrush_events = ( powerup_300us powerup_1ms )
 compose inrush_starts values 10e-6 630e-6
 compose inrush_reads values 598e-6 1898e-6

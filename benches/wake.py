@@ -21,7 +21,7 @@ REQUIRED = {
     "wake.sp": ("vout_mv", "vout_error_mv", "settle_mv", "t_ready_us", "peak_supply_ma", "trim_code",
                 "rewake_code", "rewake_error_mv", "rewake_peak_mv", "rewake_time_us", "rewake_peak_ma", "slope_mv_us"),
     "modes.sp": ("mode_error_mv", "mode_time_us", "mode_settle_mv", "overload_overshoot_mv", "powerup_fast_code",
-                 "powerup_slow_code", "peak_supply_ma", "slope_mv_us"),
+                 "powerup_slow_code", "peak_supply_ma", "excess_ma", "slope_mv_us"),
     "powerup.sp": ("powerup_error_mv", "powerup_time_us", "powerup_300us_code", "powerup_1ms_code",
                    "peak_supply_ma", "slope_mv_us"),
 }

@@ -35,6 +35,7 @@ save v(vout) v(bias_ok) v(cmp) v(cal_done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i
 tran 20n 1272u 0 0.2u
 
 * the first wake-up and the warm re-enable, each from its en edge
+let inrush_load = v(vout) / 12e3
 set inrush_events = ( wake rewake )
 compose inrush_starts values 10e-6 1110e-6
 compose inrush_reads values 300e-6 1270e-6

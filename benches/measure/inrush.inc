@@ -2,8 +2,10 @@
 * The deck sets the variable inrush_events to the events' names and the vectors inrush_starts,
 * inrush_reads and inrush_waits, one entry an event. An event whose wait is 1 starts where
 * bias_ok next rises through 0.7 V after its start, one whose wait is 0 at its start (an EN edge).
+* The deck also sets the vector inrush_load, the load's current against time.
 * Ready is VOUT's last entry into 1% of its value at the read. Each event prints its peak
-* VIN current, its steepest rise of VOUT over 1 us, and the time from its start to ready.
+* VIN current, the same less the load's current, its steepest rise of VOUT over 1 us, and the
+* time from its start to ready.
 
 .control
 set inrush_plot = $curplot
@@ -23,7 +25,9 @@ let inrush_first = {$inrush_uniform}.inrush_first
 let inrush_grid = {$inrush_uniform}.inrush_grid
 let inrush_span = {$inrush_uniform}.inrush_span
 
+let inrush_excess = i(lbond) - inrush_load
 let inrush_peak_mA = 0
+let inrush_excess_mA = 0
 let inrush_slope = 0
 let inrush_index = 0
 foreach event $inrush_events
@@ -57,6 +61,7 @@ foreach event $inrush_events
     let until = read
   end
   meas tran peak max i(lbond) from=$&origin to=$&until
+  meas tran excess max inrush_excess from=$&origin to=$&until
   let first = floor((origin - inrush_first) / inrush_grid)
   let last = floor((until - inrush_first) / inrush_grid) - inrush_span
   if last < first
@@ -67,10 +72,14 @@ foreach event $inrush_events
   let {$event}_origin_us = 1e6 * origin
   let {$event}_ready_us = 1e6 * (ready - origin)
   let {$event}_peak_mA = 1000 * peak
+  let {$event}_excess_mA = 1000 * excess
   let {$event}_slope_mV_us = 1e-3 * slope
-  print {$event}_origin_us {$event}_ready_us {$event}_peak_mA {$event}_slope_mV_us
+  print {$event}_origin_us {$event}_ready_us {$event}_peak_mA {$event}_excess_mA {$event}_slope_mV_us
   if 1000 * peak > inrush_peak_mA
     let inrush_peak_mA = 1000 * peak
+  end
+  if 1000 * excess > inrush_excess_mA
+    let inrush_excess_mA = 1000 * excess
   end
   if 1e-3 * slope > inrush_slope
     let inrush_slope = 1e-3 * slope
@@ -78,5 +87,5 @@ foreach event $inrush_events
   let inrush_index = inrush_index + 1
 end
 let inrush_slope_mV_us = inrush_slope
-print inrush_peak_mA inrush_slope_mV_us
+print inrush_peak_mA inrush_excess_mA inrush_slope_mV_us
 .endc
