@@ -1,11 +1,4 @@
-* supply current and output slope from each start to ready
-* The deck sets the variable inrush_events to the events' names and the vectors inrush_starts,
-* inrush_reads and inrush_waits, one entry an event. An event whose wait is 1 starts where
-* bias_ok next rises through 0.7 V after its start, one whose wait is 0 at its start (an EN edge).
-* The deck also sets the vector inrush_load, the load's current against time.
-* Ready is VOUT's last entry into 1% of its value at the read. Each event prints its peak
-* VIN current, the same less the load's current, its steepest rise of VOUT over 1 us, and the
-* time from its start to ready.
+* peak supply current and output slope of each start
 
 .control
 set inrush_plot = $curplot
@@ -25,6 +18,11 @@ let inrush_first = {$inrush_uniform}.inrush_first
 let inrush_grid = {$inrush_uniform}.inrush_grid
 let inrush_span = {$inrush_uniform}.inrush_span
 
+* The deck names the events in inrush_events and gives, one entry an event, inrush_starts,
+* inrush_reads and inrush_waits, and the load's current against time in inrush_load. An event
+* with a wait starts where bias_ok next rises through 0.7 V, one without at its en edge. Ready
+* is VOUT's last entry into 1% of its value at the read. A bias_ok that never rises fails the
+* measurement, which the bench reports as an error.
 let inrush_excess = i(lbond) - inrush_load
 let inrush_peak_mA = 0
 let inrush_excess_mA = 0
