@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,7 +46,8 @@ def test_missing_include_fails(tmp_path):
 
 
 WAKE = {"vout_mv": 1200.0, "vout_error_mv": 2.0, "settle_mv": 0.1, "t_ready_us": 90.0, "peak_supply_ma": 15.0,
-        "rewake_error_mv": 1.0, "rewake_peak_mv": 4.0, "rewake_time_us": 0.0}
+        "rewake_error_mv": 1.0, "rewake_peak_mv": 4.0, "rewake_time_us": 0.0, "rewake_peak_ma": 0.4,
+        "slope_mv_us": 18.0}
 
 
 def run_main(tmp_path, monkeypatch, capsys, outputs, *argv):
@@ -81,7 +84,8 @@ def test_code_from_edge_takes_the_code_nearest_a_rail(tmp_path, monkeypatch, cap
 
 def test_mode_codes_against_the_dc_search(tmp_path, monkeypatch, capsys):
     modes = {"mode_error_mv": 3.0, "mode_time_us": 80.0, "mode_settle_mv": 0.2, "overload_overshoot_mv": 12.0,
-             "powerup_fast_code": 33, "powerup_slow_code": 26}
+             "powerup_fast_code": 33, "powerup_slow_code": 26, "peak_supply_ma": 30.0, "excess_ma": 19.0,
+             "slope_mv_us": 18.0}
     outputs = [{"dc_code": 29, "raw_offset_mv": 1.0}, modes]
     printed = run_main(tmp_path, monkeypatch, capsys, outputs, "modes.sp")
     assert printed["powerup_fast_code_diff"] == 4
@@ -111,3 +115,42 @@ def test_simulation_error_fails(tmp_path):
 def test_simulation_figures(tmp_path):
     text = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet half_V = v(b)\nprint half_V\n.endc\n.end\n"
     assert wake.simulate(tmp_path, "divider.sp", text) == {"half_v": pytest.approx(0.75)}
+
+
+def run_inrush(tmp_path, text):
+    """Figures of the inrush measurement on a deck of known waveforms, run beside the include."""
+    cases = tmp_path / "tests" / "cases"
+    cases.mkdir(parents=True)
+    (tmp_path / "benches" / "measure").mkdir(parents=True)
+    shutil.copy(CASES.parents[1] / "benches" / "measure" / "inrush.inc", tmp_path / "benches" / "measure")
+    (cases / "inrush.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "inrush.sp"], cwd=cases, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def test_inrush_on_known_waveforms(tmp_path):
+    found = wake.figures(run_inrush(tmp_path, (CASES / "inrush_known.sp").read_text()))
+    assert found["first_origin_us"] == pytest.approx(10.0, abs=0.01)
+    assert found["first_ready_us"] == pytest.approx(70.0, abs=0.7)
+    assert found["first_peak_ma"] == pytest.approx(3.0, rel=1e-3)
+    assert found["first_slope_mv_us"] == pytest.approx(20.0, rel=1e-3)
+    assert found["second_origin_us"] == pytest.approx(145.0)
+    assert found["second_ready_us"] == pytest.approx(44.4, abs=0.3)
+    assert found["second_peak_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert found["second_excess_ma"] == pytest.approx(4.5, rel=1e-3)
+    assert found["inrush_peak_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert found["inrush_slope_mv_us"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_inrush_twice_as_steep(tmp_path):
+    text = (CASES / "inrush_known.sp").read_text().replace("20u 0 80u 1.2", "20u 0 50u 1.2")
+    found = wake.figures(run_inrush(tmp_path, text))
+    assert found["first_slope_mv_us"] == pytest.approx(40.0, rel=1e-3)
+    assert found["first_ready_us"] == pytest.approx(40.0, abs=0.4)
+
+
+def test_inrush_without_bias_ok_is_an_error(tmp_path):
+    text = (CASES / "inrush_known.sp").read_text().replace("10u 0 10.01u 1.8 300u 1.8", "300u 0")
+    printed = run_inrush(tmp_path, text)
+    assert "second_peak_ma" in printed.lower()
+    assert wake.FAILURE.search(printed)
