@@ -186,8 +186,8 @@ xrfref vss vref rftail rftail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 * over the corners. The varactor and a pmos in accumulation with its well at vss fall to a fifth or
 * less of their 0.6 V value near 0 V, and a mim capacitor moves 11.5% over the corners on top of
 * the resistor's spread. The model bins the whole width, so the units are 100 um wide.
-* About 6 pF with the amplifier's soft-start gates; 50 nA gives 8.5 mV/us at slow_cold and
-* 10 mV/us at fast_hot, so the output ramps at 17 to 20 mA into 1 uF
+* About 6 pF with the amplifier's soft-start gates; 50 nA gives 7.9 to 8.5 mV/us at slow_cold and
+* 9.1 to 9.4 mV/us at fast_hot, so the output ramps at 16 to 19 mA into 1 uF
 xcss1 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
 xcss2 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
 xcss3 vss ss vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
