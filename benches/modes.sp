@@ -47,6 +47,7 @@ tran 20n 1735u 0 0.2u
 * The power-ups and the brownout start where bias_ok rises, the re-enables at the en edge.
 * The re-enable at 400 us is cut by en falling at 465 us, so it is judged to there.
 let inrush_load = v(vout) / 12e3 + v(vout) * v(gload)
+let band_target = 1.2
 set inrush_events = ( powerup_fast reenable ramp_reenable brownout powerup_slow )
 compose inrush_starts values 0 400e-6 470e-6 750e-6 1332e-6
 compose inrush_reads values 335e-6 465e-6 620e-6 990e-6 1730e-6
@@ -64,49 +65,24 @@ compose inrush_waits values 1 0 0 1 1
 * and the fast power-up from the end of its 10 us ramp.
 let brownout_restart = 1e-6 * brownout_origin_us
 let slow_restart = 1e-6 * powerup_slow_origin_us
-compose starts values 10e-6 470e-6 $&brownout_restart 1010.1e-6 $&slow_restart
-compose reads values 335e-6 620e-6 990e-6 1310e-6 1730e-6
+compose band_starts values 10e-6 470e-6 $&brownout_restart 1010.1e-6 $&slow_restart
+compose band_reads values 335e-6 620e-6 990e-6 1310e-6 1730e-6
+let band_signal = v(vout)
+.endc
+
+.include measure/settle.inc
+
+.control
 let k = 0
-let worst_error = 0
-let worst_time = 0
-let settle = 0
 let bias_low = 10
 let done_low = 10
 foreach event powerup_fast ramp_reenable brownout overload powerup_slow
-  let start = starts[k]
-  let read = reads[k]
-  let before = read - 10e-6
-  meas tran late find v(vout) at=$&read
-  meas tran early find v(vout) at=$&before
+  let read = band_reads[k]
   meas tran ok find v(bias_ok) at=$&read
   meas tran done find v(cal_done) at=$&read
-  meas tran high max v(vout) from=$&start to=$&read
-  meas tran low min v(vout) from=$&start to=$&read
-  let band_high = 1.01 * late
-  let band_low = 0.99 * late
-  let back = start
-  if high > band_high
-    meas tran t_fall when v(vout)=band_high fall=last from=$&start to=$&read
-    let back = t_fall
-  end
-  if low < band_low
-    meas tran t_rise when v(vout)=band_low rise=last from=$&start to=$&read
-    if t_rise > back
-      let back = t_rise
-    end
-  end
-  let {$event}_error_mV = 1000 * abs(late - 1.2)
-  let {$event}_time_us = 1e6 * (back - start)
-  let {$event}_settle_mV = 1000 * abs(late - early)
-  if abs(late - 1.2) > worst_error
-    let worst_error = abs(late - 1.2)
-  end
-  if back - start > worst_time
-    let worst_time = back - start
-  end
-  if abs(late - early) > settle
-    let settle = abs(late - early)
-  end
+  let {$event}_error_mV = 1000 * abs(band_late[k] - 1.2)
+  let {$event}_time_us = 1e6 * band_time[k]
+  let {$event}_settle_mV = 1000 * band_settle[k]
   if ok < bias_low
     let bias_low = ok
   end
@@ -138,9 +114,9 @@ foreach bit 5 4 3 2 1 0
 end
 
 meas tran cmp_V find v(cmp) at=1728u
-let mode_error_mV = 1000 * worst_error
-let mode_time_us = 1e6 * worst_time
-let mode_settle_mV = 1000 * settle
+let mode_error_mV = 1000 * band_worst_error
+let mode_time_us = 1e6 * band_worst_time
+let mode_settle_mV = 1000 * band_worst_settle
 let bias_ok_V = bias_low
 let done_V = done_low
 let time_points = length(time)

@@ -40,6 +40,7 @@ tran 20n 1900u 0 0.2u
 
 * each power-up, from bias_ok rising to its read 300 us later at the earliest
 let inrush_load = v(vout) / 12e3 + v(vout) * v(gload)
+let band_target = 1.2
 set inrush_events = ( powerup_300us powerup_1ms )
 compose inrush_starts values 10e-6 630e-6
 compose inrush_reads values 598e-6 1898e-6
@@ -49,23 +50,13 @@ compose inrush_waits values 1 1
 .include measure/inrush.inc
 
 .control
-let worst_error = 0
-let worst_time = 0
 let done_low = 10
 let k = 0
 foreach event $inrush_events
   let read = inrush_reads[k]
-  meas tran late find v(vout) at=$&read
   meas tran done find v(cal_done) at=$&read
-  let {$event}_error_mV = 1000 * abs(late - 1.2)
-  let ready = {$event}_ready_us
-  let {$event}_time_us = ready
-  if abs(late - 1.2) > worst_error
-    let worst_error = abs(late - 1.2)
-  end
-  if ready > worst_time
-    let worst_time = ready
-  end
+  let {$event}_error_mV = 1000 * abs(band_late[k] - 1.2)
+  let {$event}_time_us = {$event}_ready_us
   if done < done_low
     let done_low = done
   end
@@ -88,8 +79,8 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-let powerup_error_mV = 1000 * worst_error
-let powerup_time_us = worst_time
+let powerup_error_mV = 1000 * band_worst_error
+let powerup_time_us = 1e6 * band_worst_time
 let done_V = done_low
 let peak_supply_mA = inrush_peak_mA
 let slope_mV_us = inrush_slope_mV_us

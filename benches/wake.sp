@@ -36,6 +36,7 @@ tran 20n 1272u 0 0.2u
 
 * the first wake-up and the warm re-enable, each from its en edge
 let inrush_load = v(vout) / 12e3
+let band_target = 1.2
 set inrush_events = ( wake rewake )
 compose inrush_starts values 10e-6 1110e-6
 compose inrush_reads values 300e-6 1270e-6
@@ -75,45 +76,15 @@ let vout_error_mV = 1000 * worst
 let settle_mV = 1000 * settle
 let bias_ok_V = bias_low
 
-* ready is the last entry into the 1% band around the settled value, from en
-let band_low = 0.99 * vout_settled
-let band_high = 1.01 * vout_settled
-meas tran t_enter when v(vout)=band_low rise=last from=10u to=300u
-let t_ready = t_enter
-meas tran v_peak max v(vout) from=10u to=300u
-if v_peak > band_high
-  meas tran t_over when v(vout)=band_high fall=last from=10u to=300u
-  if t_over > t_ready
-    let t_ready = t_over
-  end
-end
-let t_ready_us = 1e6 * (t_ready - 10e-6)
-meas tran peak_current max i(lbond) from=10u to=$&t_ready
-let peak_supply_mA = 1000 * peak_current
+* ready is the last entry into the 1% band around the value read at 300 us, from en
+let t_ready_us = 1e6 * band_time[0]
+let peak_supply_mA = wake_peak_mA
 
 * warm re-enable
 * the band is around the late value, and a run that never leaves it reads 0
-meas tran rewake_late find v(vout) at=1270u
-let rewake_error_mV = 1000 * abs(rewake_late - 1.2)
-meas tran rewake_high max v(vout) from=1110u to=1270u
-meas tran rewake_low min v(vout) from=1110u to=1270u
-let rewake_peak_mV = 1000 * (rewake_high - 1.2)
-if 1.2 - rewake_low > rewake_high - 1.2
-  let rewake_peak_mV = 1000 * (1.2 - rewake_low)
-end
-let rewake_band_high = 1.01 * rewake_late
-let rewake_band_low = 0.99 * rewake_late
-let rewake_time_us = 0
-if rewake_high > rewake_band_high
-  meas tran t_back when v(vout)=rewake_band_high fall=last from=1110u to=1270u
-  let rewake_time_us = 1e6 * (t_back - 1110e-6)
-end
-if rewake_low < rewake_band_low
-  meas tran t_up when v(vout)=rewake_band_low rise=last from=1110u to=1270u
-  if 1e6 * (t_up - 1110e-6) > rewake_time_us
-    let rewake_time_us = 1e6 * (t_up - 1110e-6)
-  end
-end
+let rewake_error_mV = 1000 * abs(band_late[1] - 1.2)
+let rewake_peak_mV = 1000 * band_peak[1]
+let rewake_time_us = 1e6 * band_time[1]
 
 * trim codes of the first wake-up and of the warm re-enable, and the latch
 let trim_code = 0

@@ -85,3 +85,46 @@ def test_settling_with_a_bad_input_fails(deck):
     found, output = run(deck)
     assert not any(name.startswith("band_worst") or name.startswith("worst") for name in found)
     assert "Error" in output
+
+
+def run_text(tmp_path, text):
+    """Figures and output of a variant of a case deck, run beside a copy of the includes."""
+    cases = tmp_path / "tests" / "cases"
+    cases.mkdir(parents=True)
+    shutil.copytree(CASES.parents[1] / "benches" / "measure", tmp_path / "benches" / "measure")
+    (cases / "variant.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "variant.sp"], cwd=cases, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    return wake.figures(output), output
+
+
+def known_trip(slope_mV_us):
+    """Load plus capacitor current in mA where the known ramp crosses 1.188 V."""
+    crossing = 100e-6 + 12e-3 / (slope_mV_us * 1e3)
+    conductance = 0.06 * crossing / 200e-6
+    return 1000 * (1.188 * (conductance + 1 / 12e3) - 1e-6 * slope_mV_us * 1e3)
+
+
+def test_trip_of_a_known_fall():
+    found, _ = run("measure_trip.sp")
+    assert found["trip_ma"] == pytest.approx(known_trip(1), abs=0.02)
+
+
+def test_trip_of_a_fall_twice_as_steep(tmp_path):
+    text = (CASES / "measure_trip.sp").read_text().replace("124u 1.176 130u 1.176", "112u 1.176 130u 1.176")
+    found, _ = run_text(tmp_path, text)
+    assert found["trip_ma"] == pytest.approx(known_trip(2), abs=0.02)
+    assert known_trip(2) < known_trip(1) - 1.5
+
+
+def test_trip_ignores_the_rise_through_the_level():
+    found, _ = run("measure_trip.sp")
+    rising = 1000 * 1.188 * (0.06 * 4.9e-6 / 200e-6 + 1 / 12e3)
+    assert abs(found["trip_ma"] - rising) > 10
+
+
+def test_trip_without_the_regulated_value_fails(tmp_path):
+    text = (CASES / "measure_trip.sp").read_text().replace('set vout_reg = "1.2"\n', "")
+    found, output = run_text(tmp_path, text)
+    assert "trip_ma" not in found
+    assert "Error" in output or "rror" in output

@@ -122,7 +122,8 @@ def run_inrush(tmp_path, text):
     cases = tmp_path / "tests" / "cases"
     cases.mkdir(parents=True)
     (tmp_path / "benches" / "measure").mkdir(parents=True)
-    shutil.copy(CASES.parents[1] / "benches" / "measure" / "inrush.inc", tmp_path / "benches" / "measure")
+    for include in ("inrush.inc", "settle.inc"):
+        shutil.copy(CASES.parents[1] / "benches" / "measure" / include, tmp_path / "benches" / "measure")
     (cases / "inrush.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "inrush.sp"], cwd=cases, capture_output=True, text=True)
     return done.stdout + done.stderr

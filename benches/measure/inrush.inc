@@ -19,44 +19,43 @@ let inrush_grid = {$inrush_uniform}.inrush_grid
 let inrush_span = {$inrush_uniform}.inrush_span
 
 * The deck names the events in inrush_events and gives, one entry an event, inrush_starts,
-* inrush_reads and inrush_waits, and the load's current against time in inrush_load. An event
-* with a wait starts where bias_ok next rises through 0.7 V, one without at its en edge. Ready
-* is VOUT's last entry into 1% of its value at the read. A bias_ok that never rises fails the
+* inrush_reads and inrush_waits, the load's current against time in inrush_load and the output's
+* target in band_target. An event with a wait starts where bias_ok next rises through 0.7 V, one
+* without at its en edge. Ready is VOUT's last entry into 1% of its value at the read, from the
+* settling include, whose figures the deck can use too. A bias_ok that never rises fails the
 * measurement, which the bench reports as an error.
+let inrush_origins = inrush_starts * 1
+let inrush_index = 0
+foreach event $inrush_events
+  if inrush_waits[inrush_index] > 0.5
+    let origin = inrush_starts[inrush_index]
+    let read = inrush_reads[inrush_index]
+    meas tran ok_rise when v(bias_ok)=0.7 rise=1 from=$&origin to=$&read
+    let inrush_origins[inrush_index] = ok_rise
+  end
+  let inrush_index = inrush_index + 1
+end
+let band_signal = v(vout)
+let band_starts = inrush_origins
+let band_reads = inrush_reads
+.endc
+
+.include settle.inc
+
+.control
 let inrush_excess = i(lbond) - inrush_load
 let inrush_peak_mA = 0
 let inrush_excess_mA = 0
 let inrush_slope = 0
 let inrush_index = 0
 foreach event $inrush_events
-  let origin = inrush_starts[inrush_index]
-  let read = inrush_reads[inrush_index]
-  if inrush_waits[inrush_index] > 0.5
-    meas tran ok_rise when v(bias_ok)=0.7 rise=1 from=$&origin to=$&read
-    let origin = ok_rise
-  end
-
-  meas tran late find v(vout) at=$&read
-  meas tran high max v(vout) from=$&origin to=$&read
-  meas tran low min v(vout) from=$&origin to=$&read
-  let band_high = 1.01 * late
-  let band_low = 0.99 * late
-  let ready = origin
-  if high > band_high
-    meas tran t_fall when v(vout)=band_high fall=last from=$&origin to=$&read
-    let ready = t_fall
-  end
-  if low < band_low
-    meas tran t_rise when v(vout)=band_low rise=last from=$&origin to=$&read
-    if t_rise > ready
-      let ready = t_rise
-    end
-  end
+  let origin = inrush_origins[inrush_index]
+  let ready = origin + band_time[inrush_index]
 
   * an output that never leaves the band is judged over the whole hold
   let until = ready
   if ready - origin < 2e-6
-    let until = read
+    let until = inrush_reads[inrush_index]
   end
   meas tran peak max i(lbond) from=$&origin to=$&until
   meas tran excess max inrush_excess from=$&origin to=$&until

@@ -14,6 +14,7 @@ rload load 0 1k
 set num_threads=1
 tran 20n 300u 0 0.2u
 let inrush_load = v(load)
+let band_target = 1.2
 set inrush_events = ( first second )
 compose inrush_starts values 0 145e-6
 compose inrush_reads values 130e-6 290e-6
