@@ -375,6 +375,29 @@ The limit loop had 34.7 degrees of margin in one mismatch sample
    devices. Loads of 2/2 um lowered the mirror pole so far that the nominal margin there fell to
    47.6 deg (43.7 deg in one sample), and were not kept.
 
+A 5 ohm short drew 1.17 to 1.22 times the trip
+   The trip sat at 31.6 to 37.5 mA on nominal devices and two samples at slow_cold and 85 C
+   tripped below 30 mA, because it was kept low to hold the short under 50 mA. The short drew
+   more than the trip because the sense cascode (lvt 160/0.35) stands on the mirror diode
+   (VGS about 0.55 V), so sense stayed at 0.62 V while VOUT was 0.21 V. The replica then saw
+   1.18 V of VSD against the main device's 1.59 V, and at that gate drive the pass device
+   gains about 23 mA/V of VSD. A pair of sense against VOUT now drives a second sink of the
+   mirror's unit fingers straight from sense, which takes sense to within 44 to 63 mV of VOUT
+   in the short (VSD 1.58 against 1.63 V at tt). The short is 0.92 to 1.02 times the trip on
+   nominal devices, and the limit resistor went from 16 to 14 kohm, which centres the trip near
+   39 mA.
+
+The limit bench's operating points fell back to a transient
+   The trip was bisected on operating points with the load as a conductance, and in the knee
+   (VOUT 1.19 to 1.14 V, lim near 1.22 V) the limit loop and the main loop share the gate and
+   ring at about 3 MHz, so the operating point there is an unstable equilibrium and several
+   converged only through ngspice's transient fallback. A DC sweep of the load took 157 s with
+   gmin stepping at every point, and a slow ramp read the instantaneous current with 0.7 mA of
+   that ringing; a falling ramp read the load as the error amplifier took back over. The bench
+   now ramps the load up over 1 ms and reads the load current plus the capacitor's share, from
+   VOUT's slope over 2 us, where VOUT first falls 1% below its regulated value. Ramps of 1, 2, 4
+   and 8 ms give 34.05, 34.01, 34.01 and 34.02 mA at tt; 0.5 ms reads 2.7% high.
+
 A hard short held 0.7 A for 16 us
    lim needs about 20 us to integrate down from VIN. An NMOS on a tap of R_lim now pulls lim
    down during a heavy overload, and the current returns below 60 mA within 0.5 us.
@@ -419,6 +442,17 @@ Decisions followed the previous decision
 The comparator drew 147 nA with EN low at ff and 85 C
    The off 0.84/0.15 PMOS devices of its NAND latch and detect gate leaked 37 nA each. They are
    0.42/0.5 now.
+
+The soft-start ramp followed the supply
+   The soft-start capacitor was four lvt PMOS gates with their channel at VIN, so ss followed
+   VIN at -0.06 dB while the ramp ran and a power-up with EN high on a rising supply ramped ss
+   at 12.5 to 13.2 mV/us instead of 8 to 8.7. The capacitance is now returned to VSS. A part
+   was needed that holds its value from ss at 0 V: at 1 kHz and 0 V the kit's varactor
+   (cap_var_lvt) held 0.14 to 0.32 pF of its 1.31 to 1.61 pF at 0.6 V, an lvt PMOS in
+   accumulation under 0.03 of 1.15 pF, and an lvt NMOS in inversion 0.13 pF. A native NMOS
+   (nfet_03v3_nvt, 100/0.5 um units) holds 0.141 to 0.154 pF at 0 V against 0.167 to 0.171 pF at
+   0.6 V over the corners and stays flat to 1.85 V, and 35 units make the capacitor. The MIM
+   capacitor was not used because it moves 11.5% over the corners with the resistor's spread.
 
 Calibration logic
 -----------------
