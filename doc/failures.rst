@@ -324,6 +324,17 @@ A warm re-enable dipped VOUT by 5 mV
    for a re-enable on the ramp at every corner. The n1 cascodes alone, without it, gave 15.1 mV
    in tt sample 3.
 
+The soft-start ramp followed the supply
+   The soft-start capacitor was four lvt PMOS gates with their channel at VIN, so ss followed
+   VIN at -0.06 dB while the ramp ran and a power-up with EN high on a rising supply ramped ss
+   at 12.5 to 13.2 mV/us instead of 8 to 8.7. The capacitance is now returned to VSS. A part
+   was needed that holds its value from ss at 0 V: at 1 kHz and 0 V the kit's varactor
+   (cap_var_lvt) held 0.14 to 0.32 pF of its 1.31 to 1.61 pF at 0.6 V, an lvt PMOS in
+   accumulation under 0.03 of 1.15 pF, and an lvt NMOS in inversion 0.13 pF. A native NMOS
+   (nfet_03v3_nvt, 100/0.5 um units) holds 0.141 to 0.154 pF at 0 V against 0.167 to 0.171 pF at
+   0.6 V over the corners and stays flat to 1.85 V, and 35 units make the capacitor. The MIM
+   capacitor was not used because it moves 11.5% over the corners with the resistor's spread.
+
 Supply current in shutdown
 --------------------------
 
@@ -442,17 +453,6 @@ Decisions followed the previous decision
 The comparator drew 147 nA with EN low at ff and 85 C
    The off 0.84/0.15 PMOS devices of its NAND latch and detect gate leaked 37 nA each. They are
    0.42/0.5 now.
-
-The soft-start ramp followed the supply
-   The soft-start capacitor was four lvt PMOS gates with their channel at VIN, so ss followed
-   VIN at -0.06 dB while the ramp ran and a power-up with EN high on a rising supply ramped ss
-   at 12.5 to 13.2 mV/us instead of 8 to 8.7. The capacitance is now returned to VSS. A part
-   was needed that holds its value from ss at 0 V: at 1 kHz and 0 V the kit's varactor
-   (cap_var_lvt) held 0.14 to 0.32 pF of its 1.31 to 1.61 pF at 0.6 V, an lvt PMOS in
-   accumulation under 0.03 of 1.15 pF, and an lvt NMOS in inversion 0.13 pF. A native NMOS
-   (nfet_03v3_nvt, 100/0.5 um units) holds 0.141 to 0.154 pF at 0 V against 0.167 to 0.171 pF at
-   0.6 V over the corners and stays flat to 1.85 V, and 35 units make the capacitor. The MIM
-   capacitor was not used because it moves 11.5% over the corners with the resistor's spread.
 
 Calibration logic
 -----------------
