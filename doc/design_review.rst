@@ -5,7 +5,8 @@ The plan was reviewed before design work began, and a second set of cases was wo
 the plan and the specification later. The first cut was then reviewed from its netlists and the
 waveforms of its sign-off run (findings 10 to 23), and the repaired design was read once more by
 a reviewer who had only the specification, the design description and the netlists (findings
-R1 to R5). Each finding is listed with its failing case, its severity, the fix that the design
+R1 to R5). The design with its corners closed was reviewed from its netlists, benches and a
+sign-off run, with operating points and trial fixes at single corners (findings 24 to 29). Each finding is listed with its failing case, its severity, the fix that the design
 carries and the bench or run that covers it. Where a row is named, its figures are those of the
 sign-off run reported in the README, from the schematic.
 
@@ -303,3 +304,76 @@ Findings on the repaired design
      - moderate
      - Each trial takes three clocks, so N2 has 1250 ns before the strobe.
      - wake ``code_diff`` (row ``trim_agreement``).
+
+Findings on the closed corners
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - PSRR at slow_cold is 25.6 dB. N2 sits at 0.14 V, where the stage two and FF3 sinks load
+       it with three times their flat output conductance, so the rejection follows beta gm_FF3
+       over N2's conductance to ground; the recorded cause (the gate following a third of the
+       ripple) was wrong.
+     - blocking
+     - A weakly inverted PMOS from VIN, its gate held to ground above 11 to 13 kHz, returns the
+       sinks' conductance to N2 through an NMOS on the cascode line, which is off once N2 is
+       above a few hundred millivolts (error_amp, supply feedforward into n2).
+     - psrr bench at every corner, which prints ``loop_gain_100k_db`` and ``vsg_ripple_db``
+       (row ``psrr``); the crossing ss_cold_low in ``make crossings`` (26.4 dB, listed).
+   * - 25
+     - The soft-start capacitor returns to VIN, so ss follows the supply during the ramp, and a
+       power-up or brownout restart on a rising supply draws 27 to 63 mA.
+     - serious
+     - The capacitor is 35 native NMOS gates returned to VSS, whose capacitance holds from ss at
+       0 V to VIN. Power-up with EN high on 300 us and 1 ms ramps is a bench of its own.
+     - powerup bench (rows ``powerup_inrush``, ``powerup_slope``, ``powerup_error``,
+       ``powerup_time``, ``powerup_code_300us``, ``powerup_code_1ms``,
+       ``powerup_logic_done``); modes (``mode_inrush``, ``mode_slope``); wake
+       (``rewake_inrush``, ``wake_slope``).
+   * - 26
+     - The current limit trips at 29.7 mA in two samples at slow_cold and 85 C, because it is
+       centred low to keep a 5 ohm short, which draws 1.2 times the trip, under 50 mA. The trip
+       bisection rests on operating points that converge only through the transient fallback.
+     - serious
+     - A low-voltage sink holds the replica at the main device's VSD below the cascode's reach,
+       so a 5 ohm short draws 0.92 to 1.02 times the trip; the limit resistor is 14 kohm. The
+       trip is read from a load sweep in a transient.
+     - limit bench, eight samples at every corner, -20 and 85 C (rows ``current_limit``,
+       ``current_limit_corners``, ``short_current`` at both temperatures,
+       ``limit_stability``); loops bench for the sink's own loop (row
+       ``local_loop_stability``).
+   * - 27
+     - Rows judged at too few points: ``rewake_time`` and its sibling rows with samples at tt
+       only, ``short_current`` at the corner's temperature only, ``pulldown_in_regulation``
+       at the corner's own temperature, the brownout and slow power-up timed from the VIN
+       event.
+     - serious
+     - The rows with samples list every corner, ``short_current`` and
+       ``pulldown_in_regulation`` run at -20 and 85 C, and the modes bench times those two
+       events from bias_ok rising.
+     - the rows themselves.
+   * - 28
+     - The measurement code inside the decks had no test.
+     - moderate
+     - The measurements are includes under benches/measure (settling after events, inrush and
+       slope windows, ringing, edge counts, the trip), shared by the decks and by test decks of
+       known answer in tests/cases.
+     - tests/test_measure.py and tests/test_wake.py: a factor of 2, a swapped edge or sign,
+       events in both orders, and a missing or garbled input, which must fail.
+   * - 29
+     - Comments that do not hold at the corners (stage two sourcing 2 to 9 uA, 1.45 uA at
+       slow_cold and 20 mA); the dropout pull-down's dead zone has no margin at ss_cold_low
+       (detector 0.509 against its 0.509 uA sink with N2 at 124 mV).
+     - moderate
+     - The comments give their measured range. The dead zone at the crossing is unchanged and
+       listed.
+     - netlist reading; ``make crossings`` (pending row ``crossing_deadzone``); the four
+       samples recorded earlier kept the pull-down under 0.2 nA.
