@@ -7,7 +7,7 @@ CROSSINGS = ss_cold_low,ff_hot_lowvin,ff_cold_high
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup ctrl test wake clean samples-corners crossings loop-table
+.PHONY: setup ctrl test wake clean crossings loop-table
 
 setup: build/requirements.stamp
 
@@ -37,17 +37,6 @@ wake: setup ctrl
 	$(PYTHON) benches/plot_wake.py $(WAKE_RUN)/wake_wave.txt doc/wake_tt.png && exit $$status
 
 # long runs outside CI; each leaves its printout in build/records
-
-# mismatch samples of the wake-up and the limit at the slow and fast corners
-# a missed row is recorded like a met one, and the target fails at the end
-samples-corners: setup ctrl
-	mkdir -p $(RECORDS)
-	status=0; \
-	$(SIGNOFF) sim signoff/kalstart.toml wake --corner slow_cold,fast_hot --samples 8 \
-		--out $(RECORDS)/wake_samples | tee $(RECORDS)/wake_samples.txt || status=1; \
-	$(SIGNOFF) sim signoff/kalstart.toml limit --corner slow_cold,fast_hot --samples 8 --at temp=-20,85 \
-		--out $(RECORDS)/limit_samples | tee $(RECORDS)/limit_samples.txt || status=1; \
-	exit $$status
 
 # each block's short bench at the crossings of process, supply, temperature and passives
 crossings: setup ctrl

@@ -174,15 +174,7 @@ The output error is held to 15 mV. The contributions below are at VOUT.
      - see ``wake_settling``
      - wake, change over the last 10 us of each hold
 
-Every sample together is judged by ``output_accuracy`` on 8 samples at tt.
-
-Corner samples
---------------
-
-``make samples-corners`` runs the wake-up and the limit with eight mismatch samples at slow_cold
-and fast_hot, the limit at -20 and 85 C. CI samples the typical corner only.
-
-.. include:: corner_samples.rst
+Every sample together is judged by ``output_accuracy`` on eight samples at every corner.
 
 Crossings
 ---------

@@ -191,10 +191,9 @@ Findings on the first cut
    * - 15
      - The rows with mismatch samples were judged at tt alone.
      - serious
-     - The lock has ``output_accuracy_corners`` and ``current_limit_corners``; the limit
-       resistor is 16 kohm and the trip 31.7 to 39.7 mA on nominal devices.
-     - those rows, and ``make samples-corners`` (wake and limit samples at slow_cold and
-       fast_hot, both temperature ends) recorded in the design description.
+     - The lock has ``output_accuracy_corners`` and ``current_limit_corners``, and judges
+       ``output_accuracy`` and ``current_limit`` on their eight samples at every corner.
+     - those rows, with the limit's samples at -20 and 85 C.
    * - 16
      - The sense equaliser and the soft-start current loop had no stability figure.
      - serious
@@ -283,7 +282,7 @@ Findings on the repaired design
        longer follows VIN through pb: the DC search's code moves 0.4 codes from 1.62 to 1.98 V
        at fast_hot, the power-up codes equal the DC search's and line regulation is at most
        1.42 mV/V. The boost units' own mismatch is still trimmed in.
-     - ``output_accuracy`` on 8 samples, ``make samples-corners``, the line-regulation stretch
+     - ``output_accuracy`` on eight samples at every corner, the line-regulation stretch
        row, modes ``powerup_slow_code``.
    * - R3
      - Enable to 1% at slow_cold: the ramp slows to about 8 mV/us with resistors and
