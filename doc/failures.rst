@@ -335,6 +335,27 @@ The soft-start ramp followed the supply
    0.6 V over the corners and stays flat to 1.85 V, and 35 units make the capacitor. The MIM
    capacitor was not used because it moves 11.5% over the corners with the resistor's spread.
 
+The driver release on a rising supply drew 420 mA at fast_hot
+   Power-up with EN high on a 300 us or 1 ms supply ramp releases the driver while VIN is at
+   1.51 to 1.58 V, since bias_ok rises at 1.49 V. At fast_hot on the 300 us ramp, at the
+   release (VIN 1.584 V) the input pair is in triode with fb and ss near ground (VSD 27 mV
+   against a vdsat of 256 mV), and FF3 too, so they add only 1.4 uA into N2. What decides is
+   n1: the plate hold leaves it at VIN less a diode's VSG, 1.04 V, where stage two sources
+   6.0 uA against its 9.6 uA sink, so N2 falls from 1.15 to 0.89 V before the driver is
+   enabled. The follower's drain node has charged to the gate level while the driver was off,
+   and as the enable rises the follower pulls N2 to 0.24 V and the gate from 0.77 to 0.28 V,
+   and the supply draws 420 mA. At a settled 1.98 V the same hold puts n1 at 1.59 V, so the
+   wake-up shows no spike. The n1 that the loop needs at the release is the level at which
+   stage two carries its sink's current less R2's, about 0.4 of the sink at slow_cold and 0.8
+   at fast_hot. A threefold fb lift (1.2 uA) held N2 near 1.4 V until the release, but N2 fell to
+   0.47 V as the enable rose (255 mA). Holding the plate where a quarter-size copy of stage two
+   carries 0.7, 0.8, 0.9 and 1.33 of the sink's current, a level set from ground, gave 25.8,
+   19.1, 19.2 and 19.8 mA at fast_hot, but at slow_cold n1 then starts above its ramp level,
+   VOUT lags twice ss by 60 to 80 mV and the integrator leaves a tail: wake_settling 1.3 to
+   1.9 mV against 0.5 mV, and 120.8 us from EN to 1% with 1.33. None was kept, and the case
+   is open. A hold that copies the whole balance at N2 (stage two, its sink, R2, the follower
+   and the pass device) is the next step.
+
 Supply current in shutdown
 --------------------------
 
