@@ -332,7 +332,11 @@ Findings on the closed corners
        power-up or brownout restart on a rising supply draws 27 to 63 mA.
      - serious
      - The capacitor is 35 native NMOS gates returned to VSS, whose capacitance holds from ss at
-       0 V to VIN. Power-up with EN high on 300 us and 1 ms ramps is a bench of its own.
+       0 V to VIN. Power-up with EN high on 300 us and 1 ms ramps is a bench of its own. It
+       showed a release that the ramp does not cause: with VIN at 1.5 to 1.6 V the C_M plate
+       hold leaves n1 too low, N2 falls and the driver's enable pulls the gate down (420 mA at
+       fast_hot). That case is open (pending rows ``powerup_inrush``, ``powerup_slope``,
+       ``mode_inrush``, ``mode_slope``).
      - powerup bench (rows ``powerup_inrush``, ``powerup_slope``, ``powerup_error``,
        ``powerup_time``, ``powerup_code_300us``, ``powerup_code_1ms``,
        ``powerup_logic_done``); modes (``mode_inrush``, ``mode_slope``); wake
