@@ -76,8 +76,21 @@ xlvc lgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * the same unit fingers and 10:1 ratio as the cascode's mirror, the two outputs summed into rpmir
 xsnlow sense lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98
-xsnlout rpmir lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6
+xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6
 + ad=4.35 as=5.8 pd=31.74 ps=42.32
+* copy cascode
+* Without it the copy follows rpmir, and so vin, through its 8 uS of gds. In a short the supply's
+* resistance then closes a positive loop through the limit amplifier (gate up, less current, vin
+* up, more copy current, lim down) whose gain exceeds one at ss -20C, and the sink loop has
+* positive feedback at dc. Its gate sits on a long regular diode, so the copy keeps about 0.3 V
+* at every corner, near the sink's own vds.
+xsnlcas rpmir lvbias lvcas vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6
++ ad=8.7 as=11.6 pd=62.9 ps=83.8
+* 0.2 uA
+xlvbsrc lvbias ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlvbdio lvbias lvbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense mirror
 * wide diode keeps sense_c near 0.56 V at the trip, so the cascode keeps its headroom
