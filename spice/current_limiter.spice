@@ -73,11 +73,14 @@ xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.8 pF with the sink's gates, 50 to 68 deg at 3 to 6 MHz in a 5 ohm short
 xlvc lgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* the same unit fingers and 10:1 ratio as the cascode's mirror, the two outputs summed into rpmir
+* The same unit fingers as the cascode's mirror, the two outputs summed into rpmir. Seven fingers
+* to sixty, not six: the cascaded copy runs at the sink's own vds and reads the short exactly,
+* while the trip path reads up to 15% high at 1.98 V, so ten to one gave 1.17 times the trip in a
+* 5 ohm short at ff -20C.
 xsnlow sense lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98
-xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6
-+ ad=4.35 as=5.8 pd=31.74 ps=42.32
+xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=35 l=1 nf=7
++ ad=5.8 as=5.8 pd=42.32 ps=42.32
 * copy cascode
 * Without it the copy follows rpmir, and so vin, through its 8 uS of gds. In a short the supply's
 * resistance then closes a positive loop through the limit amplifier (gate up, less current, vin
@@ -85,7 +88,7 @@ xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6
 * positive feedback at dc. Its gate sits on a long regular diode, so the copy keeps about 0.3 V
 * at every corner, near the sink's own vds.
 xsnlcas rpmir lvbias lvcas vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6
-+ ad=8.7 as=11.6 pd=62.9 ps=83.8
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
 * 0.2 uA
 xlvbsrc lvbias ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
