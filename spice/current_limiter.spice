@@ -71,7 +71,7 @@ xlvpd lgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.8 pF with the sink's gates, 50 to 68 deg at 3 to 6 MHz in a 5 ohm short
+* 0.8 pF with the sink's gates, 46 to 64 deg at 4 to 6 MHz in a 5 ohm short
 xlvc lgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The same unit fingers as the cascode's mirror, the two outputs summed into rpmir. Seven fingers
 * to sixty, not six: the cascaded copy runs at the sink's own vds and reads the short exactly,
@@ -84,12 +84,13 @@ xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=35 l=1 nf=7
 * copy cascode
 * Without it the copy follows rpmir, and so vin, through its 8 uS of gds. In a short the supply's
 * resistance then closes a positive loop through the limit amplifier (gate up, less current, vin
-* up, more copy current, lim down) whose gain exceeds one at ss -20C, and the sink loop has
-* positive feedback at dc. Its gate sits on a long regular diode, so the copy keeps about 0.3 V
-* at every corner, near the sink's own vds.
+* up, more copy current, lim down) whose gain exceeds one at ss -20C once the sink's gate is
+* held, and the sink loop reads as positive feedback at dc. The gate sits on a long regular
+* diode at about 0.86 V, so the copy keeps 0.25 to 0.29 V over the corners, next to the sink's
+* own vds.
 xsnlcas rpmir lvbias lvcas vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6
 + ad=8.7 as=11.6 pd=61.74 ps=82.32
-* 0.2 uA
+* 0.2 to 0.35 uA
 xlvbsrc lvbias ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlvbdio lvbias lvbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
@@ -107,8 +108,8 @@ xrpout rlim rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * limit resistor
-* about 14 kohm, N 100 and the 10:1 mirror give a trip of 36 to 43 mA over the corners at -20 and
-* 85 C, 39 mA at tt; a 5 ohm short draws 0.92 to 1.02 times the trip on nominal devices
+* about 14 kohm, N 100 and the 10:1 mirror give a trip of 35 to 43 mA over the corners at -20 and
+* 85 C, 39 mA at tt; a 5 ohm short draws 0.86 to 0.99 times the trip on nominal devices
 xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=4.87
 xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=7.68
 
