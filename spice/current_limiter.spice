@@ -71,9 +71,8 @@ xlvpd lgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.3 pF with the sink's gates, 51 to 67 deg at 4 to 7 MHz in a 5 ohm short. The limit amplifier
-* sets the loop's dominant pole through the copy, so a larger capacitor costs margin (0.8 pF gave 46 deg
-* at ff -20C and 1.98 V).
+* 51 to 67 deg at 4 to 7 MHz in a 5 ohm short. The limit amplifier sets the loop's dominant pole
+* through the copy, so a larger capacitor costs margin (20 by 20 um gave 46 deg at ff -20C, 1.98 V).
 xlvc lgate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * The same unit fingers as the cascode's mirror, the two outputs summed into rpmir. Seven fingers
 * to sixty, not six: the cascaded copy runs at the sink's own vds and reads the short exactly,
