@@ -29,20 +29,24 @@ Blocks
        drains, the opened plate of C_M is held at the light-load gate of a 1/1600 copy of the
        pass device and that of C_F at VIN, and 0.5 pF is switched onto N2 against the
        comparator's kickback. During the ramp the current on ``ramp`` is taken out of N1, and
-       while the limiter pulls ``lim`` down both N1 currents are cut.
+       while the limiter pulls ``lim`` down both N1 currents are cut. A gated supply
+       feedforward into N2 sets the supply rejection at slow_cold.
    * - gate_driver
      - vin vss in gate ibias en lim
      - lvt source follower (200/0.35 um, well at its source) with an 11 to 22 uA pull-up, and a
        dead-zone dropout pull-down that conducts only once N2 falls below about 115 mV. Every
        pull-down current passes a slow enable device and the NMOS on ``lim``.
    * - current_limiter
-     - vin vss sense vout vref ibias lim ss ss_rst en fb cal, two probe pairs, ramp
+     - vin vss sense vout vref ibias lim ss ss_rst en fb cal, three probe pairs, ramp
      - The replica current is cascoded at VOUT, mirrored 10:1 and compared with VREF across
-       16 kohm. The soft-start current is VREF over R_ss, of the same resistor kind, into about
-       6 pF of lvt PMOS gates, and three copies of it leave on ``ramp`` while ss is below vref.
+       14 kohm. Below the cascode's reach (VOUT under about 0.63 V) a low-voltage sink, driven
+       by a pair of sense against VOUT, takes the replica's current straight from sense, so the
+       replica keeps the main device's VSD in a short. The soft-start current is VREF over R_ss,
+       of the same resistor kind, into about 6 pF of native NMOS gates returned to VSS, and
+       three copies of it leave on ``ramp`` while ss is below vref.
        While ``ss_rst`` is high, ss is held on a tap of VOUT, so the ramp starts from the
        present output; with a charged output the tap is lifted about 0.1 V above VREF in the
-       two clocks before the ramp. The two local loops are broken at probe pairs that the level above joins.
+       two clocks before the ramp. The three local loops are broken at probe pairs that the level above joins.
    * - cal_comparator
      - vin vss inp inn clk q
      - StrongARM with an lvt PMOS pair and a NAND latch; no static current.
@@ -128,6 +132,14 @@ While the current limiter holds the gate, an inverter on ``lim`` cuts both curre
 the integrator rides on C_M with VOUT instead of winding down, and after an overload it comes
 back with VOUT to where it was before; the main loop then meets the release as an ordinary load
 step.
+
+At slow_cold and 20 mA N2 sits near 0.14 V, where the stage two and FF3 sinks are saturated
+but load N2 with three times their flat output conductance, so N2 and the gate lag the supply
+ripple. A weakly inverted PMOS from VIN, its gate held to ground above 11 to 13 kHz by 1 Mohm and
+an NMOS gate capacitor, returns that conductance to N2 as a current (gm 4.5 uS against the
+sinks' 4.75 uS). It reaches N2 through an NMOS whose gate is on the cascode line, which is off at
+tt and fast_hot, where N2 sits at 0.67 and 1.23 V. The pass device's VSG ripple falls from 0.141
+to 0.061 of VIN at 100 kHz.
 
 The dropout pull-down's detector and reference are matched devices on one tail. A sink of a
 quarter of the tail takes the detector's share first, so the pull-down carries no current in
@@ -230,7 +242,9 @@ Differences from the plan
 * The soft-start starts from the present output rather than from 0 V, and the driver is enabled
   two clocks after calibration ends.
 * Each search trial takes three clocks rather than two, so the search lasts 18 clocks.
-* The soft-start capacitor is made of lvt PMOS gates rather than MIM, because the MIM corner
-  moves with the resistor's and spread the ramp 1.5 times over the corners.
-* The current limit trips at 31.7 to 39.7 mA on nominal devices rather than near 39 mA, because a
-  5 ohm short draws 1.2 times the trip.
+* The soft-start capacitor is made of native NMOS gates returned to VSS rather than MIM, because
+  the MIM corner moves with the resistor's and spread the ramp 1.5 times over the corners, and
+  the native device holds its capacitance from ss at 0 V.
+* The limiter has a second, low-voltage sink for the replica's current, because the cascode
+  alone left the replica at less VSD than the main device in a short, which then drew 1.2 times
+  the trip.
