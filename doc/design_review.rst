@@ -295,8 +295,11 @@ Findings on the repaired design
      - In a hard short the sense cascode holds sense near 0.63 V, so the replica sees less VSD
        than the main device and a 0 ohm short draws about 1.3 times the trip.
      - serious
-     - Open. An equaliser that reaches 0 V, or foldback.
-     - limit ``short_mA`` (5 ohm only, row ``short_current``).
+     - A low-voltage sink takes the replica's current straight from sense, so a 5 ohm short
+       draws 0.86 to 1.02 times the trip. A 0 ohm short now folds back to 0.55 to 0.66 of the
+       trip, because the sink has only 44 to 63 mV across it (listed).
+     - limit ``short_mA`` (5 ohm, row ``short_current`` at -20 and 85 C); the 0 ohm short was
+       run at the three corners while designing, not in CI.
    * - R5
      - The last bits of the search are decided before n1 has come back from the previous
        trial, up to about two codes at slow_cold.
