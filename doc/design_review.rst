@@ -157,8 +157,8 @@ Findings on the first cut
      - C_M's opened plate held at the light-load gate of a 1/1600 copy of the pass device and
        C_F's at VIN, soft-start devices cut at their drains, FF3 wells at VIN, cal released two
        clocks before ss_rst and the driver enabled from ss_rst, with fb lifted 30 mV above ss in
-       between. The soft-start capacitor is lvt PMOS gates, whose corner does not add to the
-       resistor's, so the ramp draws 16 to 20 mA over the corners.
+       between. The soft-start capacitor is MOS gates (native NMOS to VSS since finding 25), whose
+       corner does not add to the resistor's, so the ramp draws 16 to 20 mA over the corners.
      - wake ``peak_supply_mA`` from EN to ready (row ``wake_inrush``, at most 21 mA).
    * - 13
      - A warm re-enable pushes VOUT 26 to 79 mV high, and the re-wake code differs by up to 18.

@@ -205,7 +205,8 @@ The peak supply current from EN moved 1.5 times over the corners
    to VIN, inverted by at least 0.5 V up to ss = VREF, whose oxide moves only a few per cent over
    the corners; the peak supply current is then 16.4 to 19.6 mA over the corners. Regular PMOS
    gates lost their inversion near the end of the ramp at slow_cold (VSG 1.0 V) and the ramp
-   sped up, to 23.8 mA.
+   sped up, to 23.8 mA. The lvt gates later gave way to native NMOS gates returned to VSS (the
+   note on the soft-start ramp following the supply).
 
 The soft-start input kicked ss on release
    The soft-start input was held at VIN in calibration and switched onto ss when calibration
