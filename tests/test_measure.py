@@ -1,23 +1,6 @@
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import wake  # noqa: E402
-
-CASES = Path(__file__).parent / "cases"
-
-
-def run(deck):
-    """Figures that ngspice prints for a deck of tests/cases, with its output."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    done = subprocess.run(["ngspice", "-b", deck], cwd=CASES, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    return wake.figures(output), output
+from spice_cases import CASES, run, run_text
 
 
 def test_ring_of_a_known_triangle():
@@ -85,17 +68,6 @@ def test_settling_with_a_bad_input_fails(deck):
     found, output = run(deck)
     assert not any(name.startswith("band_worst") or name.startswith("worst") for name in found)
     assert "Error" in output
-
-
-def run_text(tmp_path, text):
-    """Figures and output of a variant of a case deck, run beside a copy of the includes."""
-    cases = tmp_path / "tests" / "cases"
-    cases.mkdir(parents=True)
-    shutil.copytree(CASES.parents[1] / "benches" / "measure", tmp_path / "benches" / "measure")
-    (cases / "variant.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "variant.sp"], cwd=cases, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    return wake.figures(output), output
 
 
 def known_trip(slope_mV_us):

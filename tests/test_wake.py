@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import wake  # noqa: E402
+from spice_cases import run_text  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -118,15 +117,8 @@ def test_simulation_figures(tmp_path):
 
 
 def run_inrush(tmp_path, text):
-    """Figures of the inrush measurement on a deck of known waveforms, run beside the include."""
-    cases = tmp_path / "tests" / "cases"
-    cases.mkdir(parents=True)
-    (tmp_path / "benches" / "measure").mkdir(parents=True)
-    for include in ("inrush.inc", "settle.inc"):
-        shutil.copy(CASES.parents[1] / "benches" / "measure" / include, tmp_path / "benches" / "measure")
-    (cases / "inrush.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "inrush.sp"], cwd=cases, capture_output=True, text=True)
-    return done.stdout + done.stderr
+    """Output of the inrush measurement on a deck of known waveforms, run beside the includes."""
+    return run_text(tmp_path, text)[1]
 
 
 def test_inrush_on_known_waveforms(tmp_path):
