@@ -114,10 +114,12 @@ sign-off command `signoff`, which this project does not contain and which must b
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on a clean clone of commit 072fe45 with an empty HOME, on this machine's
-8 cores, took 24.7 minutes of wall time and 154 CPU minutes (152 user, 2 system), and its
-sign-off run ends with `SIGNOFF OPEN`; a `make crossings` run on two cores shared the machine for
-most of that time. One wake-up run takes 1.6 to 2.4 CPU minutes and 15,400 to 16,400 time points,
+One run of `.ci/run` on a clean clone of commit 64cc8c8 with an empty HOME, on this machine's
+8 cores and with nothing else running, took 14.8 minutes of wall time and 114 CPU minutes (113
+user, 1 system), and its sign-off run ends with `SIGNOFF OPEN` with the same figures as the run
+of 072fe45 that the results above come from. That run took 24.7 minutes and 154 CPU minutes while
+a `make crossings` run on two cores shared the machine.
+One wake-up run takes 1.6 to 2.4 CPU minutes and 15,400 to 16,400 time points,
 a modes run 4.0 to 4.3 and a run of the slow power-ups 2.6 to 3.4 CPU minutes.
 
 ## Files
