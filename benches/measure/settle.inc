@@ -5,11 +5,11 @@
 * out, one entry an event: band_late (value at the read), band_time (start to the last entry
 * into 1% of the late value, 0 if it never leaves), band_settle (change over the last 10 us
 * before the read), band_peak (largest distance from band_target between start and read);
-* the largest of each as band_worst_time, band_worst_settle and band_worst_peak, and
-* band_worst_error as the largest |late - band_target|
+* the largest time and settling as band_worst_time and band_worst_settle, and band_worst_error
+* as the largest |late - band_target|
 .control
 unlet band_late band_time band_settle band_peak
-unlet band_worst_time band_worst_settle band_worst_peak band_worst_error
+unlet band_worst_time band_worst_settle band_worst_error
 let band_ready = 0
 let band_ready = (length(band_signal) gt 1) and (length(band_target) eq 1)
 let band_count = 0
@@ -62,7 +62,6 @@ while band_k < band_count
 end
 let band_worst_time = vecmax(band_time)
 let band_worst_settle = vecmax(band_settle)
-let band_worst_peak = vecmax(band_peak)
 let band_worst_error = vecmax(abs(band_late - band_target))
 end
 end
