@@ -18,7 +18,7 @@ vrst rstsrc 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0)
 rrst rstsrc ss_rst 1k
 
 xpass vin gate vout sense pass_device
-xlimit vin 0 sense vout vref ibias lim ss ss_rst en fb calx cg cg sg sg ramp lg lg current_limiter
+xlimit vin 0 sense vout vref ibias lim ss ss_rst en calx cg cg sg sg ramp lg lg current_limiter
 * the ramp feedforward's current, which the amplifier takes out of n1, ends in a source here
 vramp ramp 0 0
 xdiv vout fb 0 divider

@@ -26,9 +26,9 @@ Blocks
      - vin vss ref ss fb vout out ibias trimp trimn cal ramp lim
      - Two stages and three feedforward paths (below). In calibration the divider tap is cut
        from the fb gate, the gate is tied to ref, the soft-start devices are cut at their
-       drains, the opened plate of C_M is held at the light-load gate of a 1/1600 copy of the
-       pass device and that of C_F at VIN, and 0.5 pF is switched onto N2 against the
-       comparator's kickback. During the ramp the current on ``ramp`` is taken out of N1, and
+       drains, the opened plate of C_M is held by a replica of stage two and its loads at the
+       level where N2 leaves the pass device just on, that of C_F at VIN, and 0.5 pF is
+       switched onto N2 against the comparator's kickback. During the ramp the current on ``ramp`` is taken out of N1, and
        while the limiter pulls ``lim`` down both N1 currents are cut. A gated supply
        feedforward into N2 sets the supply rejection at slow_cold.
    * - gate_driver
@@ -37,7 +37,7 @@ Blocks
        dead-zone dropout pull-down that conducts only once N2 falls below about 115 mV. Every
        pull-down current passes a slow enable device and the NMOS on ``lim``.
    * - current_limiter
-     - vin vss sense vout vref ibias lim ss ss_rst en fb cal, three probe pairs, ramp
+     - vin vss sense vout vref ibias lim ss ss_rst en cal, three probe pairs, ramp
      - The replica current is cascoded at VOUT, mirrored 10:1 and compared with VREF across
        14 kohm. Below the cascode's reach (VOUT under about 0.63 V) a low-voltage sink, driven
        by a pair of sense against VOUT, takes the replica's current straight from sense, so the
@@ -90,20 +90,25 @@ bias_ok rises.
      - trim frozen, cal falls
    * - release
      - 25 to 27
-     - the amplifier takes N2 towards VIN while 400 nA into the divider tap lifts fb 30 mV
-       above ss; if a detector finds ss within about 40 mV of VREF or above it (a charged
-       output), 2.4 uA into the ss tap lifts it about 0.1 V above VREF
+     - the driver is enabled as cal falls and the gate settles where the plate hold left N1,
+       with ss still on the output's tap; if a detector finds ss within about 40 mV of VREF
+       or above it (a charged output), 2.4 uA into the ss tap lifts it about 0.1 V above VREF
    * - ramp
      - from 27
-     - ss_rst falls, the driver is enabled, ss ramps at 8.5 to 10 mV/us over the corners,
+     - ss_rst falls, ss ramps at 8.5 to 10 mV/us over the corners,
        CAL_DONE rises and the logic's clock is gated off
 
 The search keeps a bit when the comparator finds N2 above VREF, because a higher code lowers N2.
 
 Three things make the ramp start at once and end without a tail. In calibration the opened
-plate of C_M is held, through a transmission gate, at the gate that a 1/1600 copy of the pass
-device needs for 1.6 mA, so on release N1 starts within 0.1 V above and 0.25 V below its light-load value at every corner,
-and the driver meets a gate near the light-load one. The soft-start devices are the fb devices'
+plate of C_M is held, through a transmission gate, by a loop around a half-size replica of
+stage two with its sink and R2. The replica's N2 drives a copy of the follower, whose source
+drives four fingers of the pass device; their current, mirrored, lifts the plate against a
+2 uA sink, so the plate settles where the pass device would carry 0.05 mA. The level follows
+VIN, the sink, R2 and stage two at every corner, so a release at a low or rising supply meets
+the same gate as one at a settled supply. The driver is enabled as cal falls, two clocks
+before the ramp, so the gate comes down to that level while ss still sits on the output's tap,
+and the ramp then starts from a closed loop. The soft-start devices are the fb devices'
 twins, so fb follows ss without offset. During the ramp C_M carries 10 pF times the output's
 slope into N1; the limiter feeds three copies of the ramp current, 2 C_M / C_ss of it, through
 a pair of ss against vref to a mirror that takes the same current out of N1, so the integrator
@@ -240,7 +245,7 @@ Differences from the plan
 * The trim range is about +-20 mV at the input rather than +-10 mV, because gm1 is 43 to 58 uS
   with the 40/2 um input pair.
 * The soft-start starts from the present output rather than from 0 V, and the driver is enabled
-  two clocks after calibration ends.
+  as calibration ends, two clocks before the ramp.
 * Each search trial takes three clocks rather than two, so the search lasts 18 clocks.
 * The soft-start capacitor is made of native NMOS gates returned to VSS rather than MIM, because
   the MIM corner moves with the resistor's and spread the ramp 1.5 times over the corners, and

@@ -156,9 +156,11 @@ Findings on the first cut
      - blocking
      - C_M's opened plate held at the light-load gate of a 1/1600 copy of the pass device and
        C_F's at VIN, soft-start devices cut at their drains, FF3 wells at VIN, cal released two
-       clocks before ss_rst and the driver enabled from ss_rst, with fb lifted 30 mV above ss in
-       between. The soft-start capacitor is MOS gates (native NMOS to VSS since finding 25), whose
-       corner does not add to the resistor's, so the ramp draws 16 to 20 mA over the corners.
+       clocks before ss_rst, with fb lifted 30 mV above ss in between and the driver enabled from
+       ss_rst (since finding 25, a replica of stage two holds the plate and the driver runs from
+       the fall of cal without the lift). The soft-start capacitor is MOS gates (native NMOS to
+       VSS since finding 25), whose corner does not add to the resistor's, so the ramp draws 16 to
+       20 mA over the corners.
      - wake ``peak_supply_mA`` from EN to ready (row ``wake_inrush``, at most 21 mA).
    * - 13
      - A warm re-enable pushes VOUT 26 to 79 mV high, and the re-wake code differs by up to 18.
@@ -338,8 +340,10 @@ Findings on the closed corners
        0 V to VIN. Power-up with EN high on 300 us and 1 ms ramps is a bench of its own. It
        showed a release that the ramp does not cause: with VIN at 1.5 to 1.6 V the C_M plate
        hold leaves n1 too low, N2 falls and the driver's enable pulls the gate down (420 mA at
-       fast_hot). That case is open (pending rows ``powerup_inrush``, ``powerup_slope``,
-       ``mode_inrush``, ``mode_slope``).
+       fast_hot, and 411 mA on a plain wake-up at ff, 85 C and 1.62 V). The plate is now held
+       by a loop around a replica of stage two, its sink and R2, read through copies of the
+       follower and of the pass device, so it follows the supply and the corner; the driver
+       runs from the fall of cal, two clocks before the ramp, and the fb lift is gone.
      - powerup bench (rows ``powerup_inrush``, ``powerup_slope``, ``powerup_error``,
        ``powerup_time``, ``powerup_code_300us``, ``powerup_code_1ms``,
        ``powerup_logic_done``); modes (``mode_inrush``, ``mode_slope``); wake

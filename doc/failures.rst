@@ -345,17 +345,36 @@ The driver release on a rising supply drew 420 mA at fast_hot
    6.0 uA against its 9.6 uA sink, so N2 falls from 1.15 to 0.89 V before the driver is
    enabled. The follower's drain node has charged to the gate level while the driver was off,
    and as the enable rises the follower pulls N2 to 0.24 V and the gate from 0.77 to 0.28 V,
-   and the supply draws 420 mA. At a settled 1.98 V the same hold puts n1 at 1.59 V, so the
-   wake-up shows no spike. The n1 that the loop needs at the release is the level at which
-   stage two carries its sink's current less R2's, about 0.4 of the sink at slow_cold and 0.8
-   at fast_hot. A threefold fb lift (1.2 uA) held N2 near 1.4 V until the release, but N2 fell to
-   0.47 V as the enable rose (255 mA). Holding the plate where a quarter-size copy of stage two
-   carries 0.7, 0.8, 0.9 and 1.33 of the sink's current, a level set from ground, gave 25.8,
-   19.1, 19.2 and 19.8 mA at fast_hot, but at slow_cold n1 then starts above its ramp level,
-   VOUT lags twice ss by 60 to 80 mV and the integrator leaves a tail: wake_settling 1.3 to
-   1.9 mV against 0.5 mV, and 120.8 us from EN to 1% with 1.33. None was kept, and the case
-   is open. A hold that copies the whole balance at N2 (stage two, its sink, R2, the follower
-   and the pass device) is the next step.
+   and the supply draws 420 mA. The same hold fails inside the operating range: a plain
+   wake-up at ff, 85 C and a settled 1.62 V drew 411 mA and slewed 64.7 mV/us (wake bench at
+   fast_hot with ``--at vdd=1.62``, schematic).
+
+   Five attempts did not hold. A threefold fb lift (1.2 uA) held N2 near 1.4 V until the release,
+   but N2 fell to 0.47 V as the enable rose (255 mA). Holding the plate where a quarter-size copy
+   of stage two carries 0.7, 0.8, 0.9 and 1.33 of the sink's current, a level set from ground,
+   gave 25.8, 19.1, 19.2 and 19.8 mA at fast_hot, but at slow_cold n1 then starts above its ramp
+   level, VOUT lags twice ss by 60 to 80 mV and the integrator leaves a tail: wake_settling 1.3 to
+   1.9 mV against 0.5 mV. A replica of stage two, its sink and R2, closed in a loop through a
+   diode-wired stack of pass and follower copies, held N2 within 0.1 V of the real one at
+   fast_hot, where the follower's kick as the enable rose still drew 124 mA, and at slow_cold on
+   the 1 ms ramp the stack (0.84 V of pass VSG over an NMOS diode) had no headroom at VIN 1.5 V,
+   the plate stayed at 0.03 V and the ramp ended in a 180 us tail. With the driver enabled 25
+   times more slowly, N2 fell to 0.21 V while the follower waited, because the ramp had started
+   (410 mA). With the driver enabled as cal falls, the kick of the follower's drain came before
+   the ramp and did no harm, but the end of the fb lift at the ramp's start then dropped fb 20 mV
+   and N2 0.44 V (49 mA).
+
+   The plate is now held by that replica loop with the copies taken apart: the replica's N2
+   drives a copy of the follower on a twentieth of the pull-up, whose source drives four
+   fingers of the pass device with their drain near 0.5 V, and their current, mirrored sixteen
+   times, lifts the plate against a 2 uA sink, so the plate settles where the pass device
+   carries 0.05 mA. The driver runs from the fall of cal, two clocks before the ramp, and the
+   fb lift is gone. Power-up peaks at 19.1 mA at fast_hot and 19.6 mA at slow_cold, the modes
+   bench at 20.9 mA at fast_hot and tt (schematic, single-corner runs). Held at the density of
+   0.2 mA, a warm re-enable at fast_hot pushed VOUT 4 mV up and wake_settling read 0.48 mV
+   (0.40 mV at 0.05 mA). The replica at first drew 12.9 uA in shutdown at fast_hot, where cal is
+   high and the plate floats, and 4.7 uA with the stage's source cut alone; its stage and its
+   mirror are now cut with the bias as stage two is.
 
 Supply current in shutdown
 --------------------------

@@ -82,9 +82,9 @@ module kalstart_ctrl (
                         phase <= phase + 2'd1;
                 end
 
-                // The amplifier takes n2 for RELEASE_CLOCKS before the soft-start and the
-                // gate driver are released, so the follower never meets n2 at its
-                // calibration level.
+                // The gate driver runs from the fall of cal, and the soft-start is released
+                // RELEASE_CLOCKS later, so the gate has settled at the plate hold's level, with
+                // ss still on the output's tap, before the ramp starts.
                 DONE: begin
                     cal   <= 1'b0;
                     count <= '0;

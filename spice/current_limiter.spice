@@ -2,7 +2,7 @@
 
 * the loops bench breaks the sense equaliser at the cascode gate, the soft-start loop at the
 * follower gate and the low-voltage sink at its gate; the level above joins each pair
-.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en fb cal
+.subckt current_limiter vin vss sense vout vref ibias lim ss ss_rst en cal
 + cgate cgate_casc sgate sgate_fol ramp lgate lgate_sink
 
 * enable
@@ -290,7 +290,7 @@ xholdp ss ss_rstb stap vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * set against 50 nA, so the current flows only while ss is within about 40 mV of vref or above
 * it. A pair steering the 2.4 uA itself still sent 15% of it to the tap with ss 0.11 V below
 * vref, on the ramp, and the output's target jumped. Both paths pass two series switches gated by
-* cal and ss_rstb, like the fb lift below, so they conduct only with cal low and ss_rst high.
+* cal and ss_rstb, so they conduct only with cal low and ss_rst high.
 * detector: three 50 nA units into the pair, one against its vref side's mirror
 xdts dtsrc spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=6 l=8 nf=3 ad=0.87 as=1.16 pd=7.74 ps=9.16
 xdtwc dtmid cal dtsrc vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -308,15 +308,5 @@ xcuswr cumid ss_rstb cusw vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xcudw stap dout cumid vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the ramp current is cut while held, so it leaves no drop across the tap
 xrampsw ss ss_rst sfeed vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* lift the tap before the driver runs
-* Between the fall of cal and the fall of ss_rst, 400 nA into the divider's 75 kohm raise
-* fb 30 mV above ss, which the amplifier's offsets (a few mV) cannot outweigh, so n2 goes
-* to vin and the driver meets a gate held off. The lift and the ramp both scale with 1/r
-* of one resistor kind, so the 30 mV hold at every corner.
-xlfsrc lfstack spmir vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
-xlfcas lfout spmir lfstack vin sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
-xlfcal lfon cal lfout vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlfrst fb ss_rstb lfon vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends current_limiter

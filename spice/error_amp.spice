@@ -122,14 +122,51 @@ xcm7 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcm8 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * plate hold
-* In calibration the opened plate of c_m is held at the gate that a 1/1600 copy of the pass
-* device, one 4 um finger diode-connected at 1 uA, needs for 1.6 mA of load: 0.76 V at
-* slow_cold and 1.62 V, 1.24 V at tt and 1.59 V at fast_hot, within 0.1 V above and 0.25 V below
-* where n1 sits at light load. On release n1 starts there, so the driver meets a gate close to
-* the light-load one and the ramp starts at once; a plate held at vin left n1 to slew 0.7 V down first, and a plate that
-* followed n1 put the gate 1 V low at fast_hot. The 1 uA flows only in calibration.
-xphd cmh cmh vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xphs cmh nbias phe vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In calibration the opened plate of c_m (cmh) is held where stage two balances n2 with the pass
+* device just on, so that on release the driver meets a gate near the light-load one and the
+* ramp starts at once. A half-size replica of stage two with its sink and r2 (n2h) drives a
+* copy of the follower (one 10 um finger on a twentieth of the pull-up), whose source gh drives
+* a copy of the pass device (four fingers). The copy's current, mirrored sixteen times over,
+* lifts cmh against a 2 ua sink, so cmh settles where the copy carries 0.125 ua, the density of
+* 0.05 mA of load, half the least load, with its drain near 0.5 V; wired as a diode at 0.4 V of
+* vsd, the copy read the gate 39 mV lower at fast_hot and 1.98 V. Held at the density of 0.2 mA,
+* a warm re-enable at fast_hot pushed vout 4 mV up and its settling read 0.48 mV. The level so
+* follows vin, the sink, r2, stage two, the follower and the pass device, each through its
+* copy. A plate held at a diode's vsg below vin instead left n1 at 1.04 V on a power-up
+* released at vin 1.58 V (fast_hot), where stage two gave 6 ua against its 9.6 ua sink and the
+* supply drew 430 ma; held where a copy of stage two carries a fixed share of the sink, n1
+* started 60 to 80 mV of vout high at slow_cold. c_m is the loop's one slow pole. Everything
+* here is cut outside calibration, where n2h rests at vin and the copies carry nothing.
+* replica of stage two at half its current: half the width, twice the degeneration
+xhm2 p2h cmh s2h vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhrs s2h s2hb vss sky130_fd_pr__res_high_po w=0.35 l=160
+* cut outside calibration, and with the bias off as stage two is, since cal is high in shutdown
+* and cmh then floats with the plate (12.9 ua at fast_hot with the cal switch alone)
+xhoff s2hb cal s2hc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
+xhnb s2hc nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
+xhm3 p2h p2h vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xhm4 n2h p2h vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+* half the sink in the same 9 um fingers, and twice r2
+xhm5 n2h nsink hs5 vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=4 ad=5.22 as=6.96 pd=38.32 ps=51.48
+xhs5 hs5 cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhr2 vin n2h vss sky130_fd_pr__res_high_po w=0.35 l=862
+* follower copy on 1 ua, 0.1 ua/um as the follower's own 11 to 22 ua in 200 um
+xhpu hpu ibias vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhpus gh calb hpu vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhfol vss n2h gh gh sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pass copy, four 4 um fingers
+xhpc hd gh vin vin sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* its current twice, then eight times, into cmh
+xhdd hd hd hds vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhdm he hd hds vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gh is pulled to vin outside calibration; in shutdown cal is high and gh floats, so the
+* mirror's common source is cut with the bias (4.7 ua at fast_hot without it)
+xhgu gh cal vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhds hds nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhpd he he vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhpm cmh he vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* 2 ua sink from the nmos bias line, in calibration only
+xphs cmh nbias phe vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphe phe cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * a transmission gate: the pmos alone cannot pass 0.76 V at slow_cold (vsg 0.76 V at its
 * threshold), and there the plate stayed near ground through calibration

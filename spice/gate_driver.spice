@@ -37,8 +37,9 @@ xdetd det det vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=1
 xdown gate det low vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=30.45 pd=222.9 ps=234.1
 
 * slow enable
-* the series device turns on over about 0.3 us (0.15 to 0.5 us over the corners) from the bias
-* current, so that n2 reaches vin before the follower can pull the gate
+* the series device turns on from the bias current, over about 0.1 us at fast_hot, so the
+* follower's first pull on the gate as cal falls is spread; the enable comes with the fall of
+* cal, two clocks before the ramp, so the gate settles at the plate hold's level first
 xenq enq ibias vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenu ens enb enq vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xenr ens enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

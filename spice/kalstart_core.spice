@@ -22,9 +22,9 @@ xbd2 d2 vss vss vin vin d2_i sky130_fd_sc_hd__buf_2
 xbd1 d1 vss vss vin vin d1_i sky130_fd_sc_hd__buf_2
 xbd0 d0 vss vss vin vin d0_i sky130_fd_sc_hd__buf_2
 
-* the gate driver runs only once the soft-start is released, two clocks after calibration,
-* so the amplifier has taken n2 to vin before the follower can pull the gate
-xdrven ss_rst_i en_i vss vss vin vin drv_en sky130_fd_sc_hd__and2b_1
+* the gate driver runs from the fall of cal, two clocks before the soft-start is released, so
+* the gate settles at the plate hold's level with ss still on the output's tap
+xdrven cal_i en_i vss vss vin vin drv_en sky130_fd_sc_hd__and2b_1
 
 * logic outputs
 xbok bias_ok_i vss vss vin vin bias_ok sky130_fd_sc_hd__buf_2
@@ -35,7 +35,7 @@ xbias vin vss en_i bias_ok_i ib_amp ib_drv ib_lim ib_dac vref bias
 xamp vin vss vref ss fb_amp vout n2 ib_amp trimp trimn cal_i ramp lim error_amp
 xdrv vin vss n2 gate_drv ib_drv drv_en lim gate_driver
 xpass vin gate_pass vout sense pass_device
-xlim vin vss sense vout vref ib_lim lim ss ss_rst_i en_i fb_div cal_i
+xlim vin vss sense vout vref ib_lim lim ss ss_rst_i en_i cal_i
 + cgate_amp cgate_casc sgate_amp sgate_fol ramp lgate_amp lgate_sink current_limiter
 xcmp vin vss n2 vref strobe_i q cal_comparator
 xdac vin vss ib_dac d5_i d4_i d3_i d2_i d1_i d0_i trimp trimn trim_dac
