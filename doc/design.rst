@@ -23,7 +23,7 @@ Blocks
      - vin gate vout sense
      - pfet_01v8, 1600 fingers of 4/0.18 um (6.4 mm), and a 16-finger replica at ratio 100.
    * - error_amp
-     - vin vss ref ss fb vout out ibias trimp trimn cal ramp lim
+     - vin vss ref ss fb vout out ibias trimp trimn cal ramp lim en
      - Two stages and three feedforward paths (below). In calibration the divider tap is cut
        from the fb gate, the gate is tied to ref, the soft-start devices are cut at their
        drains, the opened plate of C_M is held by a replica of stage two and its loads at the

@@ -373,8 +373,11 @@ The driver release on a rising supply drew 420 mA at fast_hot
    bench at 20.9 mA at fast_hot and tt (schematic, single-corner runs). Held at the density of
    0.2 mA, a warm re-enable at fast_hot pushed VOUT 4 mV up and wake_settling read 0.48 mV
    (0.40 mV at 0.05 mA). The replica at first drew 12.9 uA in shutdown at fast_hot, where cal is
-   high and the plate floats, and 4.7 uA with the stage's source cut alone; its stage and its
-   mirror are now cut with the bias as stage two is.
+   high and the plate floats, and 4.7 uA with the stage's source cut alone. Cut on the NMOS
+   bias line, the mirror carried only a few uA, and with the replica's N2 at ground after the
+   enable the plate stayed at 0.02 V: the wake-up drew 120 mA at tt in a whole sign-off run.
+   The replica's stage and its mirror are now cut by switches on en, which the amplifier
+   takes as a port for this.
 
 Supply current in shutdown
 --------------------------

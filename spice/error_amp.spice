@@ -1,6 +1,6 @@
 * kalstart error amplifier, two stages with three feedforward paths
 
-.subckt error_amp vin vss ref ss fb vout out ibias trimp trimn cal ramp lim
+.subckt error_amp vin vss ref ss fb vout out ibias trimp trimn cal ramp lim en
 
 * calibration control
 xcali calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -140,10 +140,10 @@ xcm8 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * replica of stage two at half its current: half the width, twice the degeneration
 xhm2 p2h cmh s2h vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhrs s2h s2hb vss sky130_fd_pr__res_high_po w=0.35 l=160
-* cut outside calibration, and with the bias off as stage two is, since cal is high in shutdown
-* and cmh then floats with the plate (12.9 ua at fast_hot with the cal switch alone)
+* cut outside calibration and with en low, since cal is high in shutdown and cmh then floats
+* with the plate (12.9 ua at fast_hot with the cal switch alone)
 xhoff s2hb cal s2hc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
-xhnb s2hc nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
+xhen s2hc en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhm3 p2h p2h vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
 xhm4 n2h p2h vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
 * half the sink in the same 9 um fingers, and twice r2
@@ -159,10 +159,11 @@ xhpc hd gh vin vin sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=1
 * its current twice, then eight times, into cmh
 xhdd hd hd hds vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhdm he hd hds vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gh is pulled to vin outside calibration; in shutdown cal is high and gh floats, so the
-* mirror's common source is cut with the bias (4.7 ua at fast_hot without it)
+* gh is pulled to vin outside calibration. In shutdown cal is high and gh floats, so the
+* mirror's common source is cut with en (4.7 ua at fast_hot without it). A cut on the nmos
+* bias line limited the mirror to a few ua, and with n2h at ground the plate stayed there.
 xhgu gh cal vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhds hds nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhds hds en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhpd he he vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhpm cmh he vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 * 2 ua sink from the nmos bias line, in calibration only

@@ -32,7 +32,7 @@ xbcmp q vss vss vin vin cmp sky130_fd_sc_hd__buf_2
 
 * analog blocks
 xbias vin vss en_i bias_ok_i ib_amp ib_drv ib_lim ib_dac vref bias
-xamp vin vss vref ss fb_amp vout n2 ib_amp trimp trimn cal_i ramp lim error_amp
+xamp vin vss vref ss fb_amp vout n2 ib_amp trimp trimn cal_i ramp lim en_i error_amp
 xdrv vin vss n2 gate_drv ib_drv drv_en lim gate_driver
 xpass vin gate_pass vout sense pass_device
 xlim vin vss sense vout vref ib_lim lim ss ss_rst_i en_i cal_i
