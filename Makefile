@@ -7,7 +7,7 @@ CROSSINGS = ss_cold_low,ff_hot_lowvin,ff_cold_high
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup ctrl test wake clean crossings loop-table
+.PHONY: setup ctrl test wake clean crossings loop-table layout
 
 setup: build/requirements.stamp
 
@@ -28,6 +28,11 @@ test: setup ctrl
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/kalstart.toml
+
+layout: build/gds/error_amp.gds
+
+build/gds/error_amp.gds: layout/error_amp.tcl spice/error_amp.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/error_amp.tcl
 
 # the whole circuit with its logic at the typical corner, and the plot in doc/
 # the plot is drawn from a run whose rows missed too, and the miss is reported after it

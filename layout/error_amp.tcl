@@ -1,0 +1,460 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc ongrid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc at {v} { return "[ongrid $v]um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [at $x1] [at $y1] [at $x2] [at $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# device table from the schematic
+proc read_schematic {path} {
+    global device
+    set f [open $path]
+    foreach line [split [read $f] "\n"] {
+        if {![regexp {^x} $line]} continue
+        set words [split [regsub -all { +} [string trim $line] " "]]
+        set params {}
+        foreach word $words {
+            if {[regexp {^(\w+)=(.+)$} $word -> key value]} { dict set params $key $value }
+        }
+        if {![dict exists $params nf]} { dict set params nf 1 }
+        set name [lindex $words 0]
+        set model [lsearch -inline $words sky130_fd_pr__*]
+        dict set params model $model
+        if {[string match *fet* $model]} {
+            dict set params nets [lrange $words 1 4]
+        } else {
+            dict set params nets [lrange $words 1 2]
+        }
+        set device($name) $params
+    }
+    close $f
+}
+
+# generated cells, one per size
+proc cell_for {model args} {
+    global cells
+    set key "$model $args"
+    if {![info exists cells($key)]} {
+        set generator $model
+        if {$model eq "sky130_fd_pr__res_high_po"} { set generator sky130_fd_pr__res_high_po_0p35 }
+        set params [sky130::${generator}_defaults]
+        foreach {k v} $args { dict set params $k $v }
+        set cells($key) [magic::gencell_makecell sky130::$generator {*}$params]
+    }
+    return $cells($key)
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [at $x] [at $y]
+}
+
+# row geometry
+set tap_height 0.5
+set diff_offset 0.9
+set unit_gap 0.7
+set track_pitch 0.8
+set track_width 0.4
+set stub_width 0.28
+
+# a unit is one finger of a device, or a dummy of that size tied to the rail
+proc unit_size {name} {
+    global device
+    set d $device($name)
+    set nf [dict get $d nf]
+    return [list [dict get $d model] [expr {[dict get $d w] / $nf}] [dict get $d l]]
+}
+
+proc is_pmos {model} { return [string match *pfet* $model] }
+
+# place units of one row in x, collect their terminals
+proc lay_row {row} {
+    global device unit_gap rows_units rows_taps rows_wells rows_height
+    set kind [dict get $row kind]
+    set x 0.0
+    set units {}
+    set taps {}
+    set wells {}
+    set height 0.0
+    foreach region [dict get $row regions] {
+        lassign $region rail tokens
+        set x0 $x
+        set x [expr {$x + 1.2}]
+        foreach token $tokens {
+            if {$token eq "|"} { set x [expr {$x + 1.5}]; continue }
+            set dummy [string match d:* $token]
+            set name [string range $token [expr {$dummy ? 2 : 0}] end]
+            if {$kind eq "res"} {
+                foreach length [segments $name] {
+                    lappend units [list res $name $length [expr {$x + 0.635}]]
+                    set x [expr {$x + 2.4}]
+                    set height [expr {max($height, $length + 4.6)}]
+                }
+                set x [expr {$x + 1.0}]
+                continue
+            }
+            if {$kind eq "cap"} {
+                set w [dict get $device($name) w]
+                set half [expr {$w / 2.0 + 0.93}]
+                lappend units [list cap $name $w [expr {$x + $half}]]
+                set x [expr {$x + 2 * $half + 2.0}]
+                set height [expr {max($height, $w + 4.2)}]
+                continue
+            }
+            lassign [unit_size $name] model w l
+            set half [expr {$l / 2.0 + 0.29}]
+            set cx [expr {$x + $half}]
+            lappend units [list mos $name $model $w $l $cx $dummy $rail]
+            set x [expr {$cx + $half + $unit_gap}]
+            set height [expr {max($height, $w + 0.75)}]
+        }
+        set x [expr {$x + 0.5}]
+        lappend taps [list $rail $x0 $x]
+        if {$kind eq "p"} { lappend wells [list $x0 $x] }
+        set x [expr {$x + 2.5}]
+    }
+    lappend rows_units $units
+    lappend rows_taps $taps
+    lappend rows_wells $wells
+    lappend rows_height $height
+}
+
+# resistor segments of 27 um, the remainder in the last
+proc segments {name} {
+    global device
+    set total [dict get $device($name) l]
+    set count [expr {int(ceil($total / 27.0 - 1e-9))}]
+    set list [lrepeat [expr {$count - 1}] 27]
+    lappend list [expr {$total - 27 * ($count - 1)}]
+    return $list
+}
+
+# terminals of one unit: {net x y direction layer}, y above the diffusion base
+proc unit_terminals {unit} {
+    global device
+    set kind [lindex $unit 0]
+    set result {}
+    if {$kind eq "mos"} {
+        lassign $unit - name model w l cx dummy rail
+        set side [expr {$l / 2.0 + 0.145}]
+        if {$dummy} {
+            lappend result [list $rail [expr {$cx - $side}] 0.21 down m1]
+        } else {
+            lassign [dict get $device($name) nets] d g s
+            set pad [expr {$w + ([is_pmos $model] ? 0.32 : 0.275)}]
+            lappend result [list $s [expr {$cx - $side}] 0.21 down m1]
+            lappend result [list $d [expr {$cx + $side}] 0.21 down m1]
+            lappend result [list $g $cx $pad up gate]
+        }
+    } elseif {$kind eq "res"} {
+        # segments alternate ends, the first starts at the bottom
+        lassign $unit - name length cx
+        set index [lsearch -exact [res_order $name] $unit]
+        set count [llength [segments $name]]
+        lassign [dict get $device($name) nets] a b
+        if {$index == 0} { lappend result [list $a $cx 1.28 down m1] }
+        if {$index == $count - 1} {
+            if {$count % 2} {
+                lappend result [list $b $cx [expr {$length + 3.28}] up m1]
+            } else {
+                lappend result [list $b $cx 1.28 down m1]
+            }
+        }
+    } else {
+        lassign $unit - name w cx
+        lassign [dict get $device($name) nets] top bottom
+        lappend result [list $top [expr {$cx - $w / 4.0}] 0.5 down m3]
+        lappend result [list $bottom [expr {$cx + $w / 4.0}] 2.5 down m3]
+    }
+    return $result
+}
+
+proc res_order {name} {
+    global rows_units
+    set list {}
+    foreach units $rows_units {
+        foreach unit $units {
+            if {[lindex $unit 0] eq "res" && [lindex $unit 1] eq $name} { lappend list $unit }
+        }
+    }
+    return $list
+}
+
+# drawing of one unit at its row's diffusion base
+proc draw_unit {unit base} {
+    global device
+    set kind [lindex $unit 0]
+    if {$kind eq "mos"} {
+        lassign $unit - name model w l cx dummy rail
+        set shift [expr {[is_pmos $model] ? 0.18 : 0.155}]
+        set cell [cell_for $model w $w l $l nf 1 guard 0 topc 1 botc 0]
+        place $cell $cx [expr {$base + $w / 2.0 + $shift}]
+        set side [expr {$l / 2.0 + 0.145}]
+        set pad [expr {$base + $w + ([is_pmos $model] ? 0.32 : 0.275)}]
+        if {$dummy} {
+            # gate, source and drain tied together in metal1
+            rect metal1 [expr {$cx - $side - 0.115}] [expr {$base + $w - 0.2}] \
+                [expr {$cx + $side + 0.115}] [expr {$pad + 0.115}]
+        } else {
+            rect metal1 [expr {$cx - 0.18}] [expr {$pad - 0.13}] [expr {$cx + 0.18}] [expr {$pad + 0.13}]
+        }
+    } elseif {$kind eq "res"} {
+        lassign $unit - name length cx
+        set cell [cell_for sky130_fd_pr__res_high_po w 0.35 l $length guard 0]
+        place $cell $cx [expr {$base + $length / 2.0 + 2.28}]
+        # series links between the heads of neighbouring segments
+        set order [res_order $name]
+        set index [lsearch -exact $order $unit]
+        if {$index < [llength $order] - 1} {
+            set next [lindex $order [expr {$index + 1}]]
+            set nx [lindex $next 3]
+            set nlength [lindex $next 2]
+            if {$index % 2} {
+                set y1 [expr {$base + 1.28 - 0.3}]
+                set y2 [expr {$base + 1.28 + 0.3}]
+            } else {
+                set y1 [expr {$base + min($length, $nlength) + 3.28 - 0.3}]
+                set y2 [expr {$base + max($length, $nlength) + 3.28 + 0.3}]
+            }
+            rect metal1 [expr {$cx - 0.125}] $y1 [expr {$nx + 0.125}] $y2
+        }
+    } else {
+        lassign $unit - name w cx
+        set cell [cell_for sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+        set cy [expr {$base + 3.5 + $w / 2.0 + 0.2}]
+        place $cell $cx $cy
+        # both plates leave downwards, the top one in metal4 to a pad held 2 um off the bottom plate
+        set xt [expr {$cx - $w / 4.0}]
+        rect metal4 [expr {$xt - 0.5}] [expr {$base + 0.5}] [expr {$xt + 0.5}] [expr {$cy - $w / 2.0 + 0.5}]
+        square via3 $xt [expr {$base + 0.9}] 0.4
+        rect metal3 [expr {$xt - 0.3}] [expr {$base + 0.2}] [expr {$xt + 0.3}] [expr {$base + 1.4}]
+        set xb [expr {$cx + $w / 4.0}]
+        rect metal3 [expr {$xb - 0.5}] [expr {$base + 2.2}] [expr {$xb + 0.5}] [expr {$base + 3.6}]
+    }
+}
+
+proc draw_taps {kind taps wells base height} {
+    global tap_height diff_offset
+    foreach tap $taps {
+        lassign $tap rail x0 x1
+        set diff [expr {$kind eq "p" ? "nsd" : "psd"}]
+        set cont [expr {$kind eq "p" ? "nsc" : "psc"}]
+        set yb [expr {$base - $diff_offset}]
+        rect $diff $x0 $yb $x1 [expr {$yb + $tap_height}]
+        rect $cont [expr {$x0 + 0.2}] [expr {$yb + 0.165}] [expr {$x1 - 0.2}] [expr {$yb + 0.335}]
+        rect li [expr {$x0 + 0.1}] [expr {$yb + 0.165}] [expr {$x1 - 0.1}] [expr {$yb + 0.335}]
+        rect mcon [expr {$x0 + 0.3}] [expr {$yb + 0.165}] [expr {$x1 - 0.3}] [expr {$yb + 0.335}]
+        rect metal1 [expr {$x0 + 0.2}] [expr {$yb + 0.105}] [expr {$x1 - 0.2}] [expr {$yb + 0.395}]
+    }
+    foreach well $wells {
+        lassign $well x0 x1
+        rect nwell [expr {$x0 - 0.3}] [expr {$base - $diff_offset - 0.3}] \
+            [expr {$x1 + 0.3}] [expr {$base + $height + 0.2}]
+    }
+}
+
+proc repeat {count args} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} { lappend list {*}$args }
+    return $list
+}
+
+proc mirror {list} { return [concat $list [lreverse $list]] }
+
+read_schematic $root/spice/error_amp.spice
+
+# floorplan, bottom row first
+# the 2/10 um units: each column holds one side of a pair above and the other below
+set units_top {xboa xloada xbob xloadb xboa xloada xbob xloadb xn1a xloada xrfd xloadb xbob xloada xboa xloadb xbob xloada xboa}
+set units_bottom {}
+foreach name $units_top {
+    lappend units_bottom [string map {xboa xbob xbob xboa xloada xloadb xloadb xloada xn1a xn1b xrfd xrfm} $name]
+}
+
+set rows [list \
+    [dict create kind res regions [list [list vss {xhr2 xr2 xrs xrcas}]]] \
+    [dict create kind res regions [list [list vss {xripres xhrs xr3}]]] \
+    [dict create kind n regions [list \
+        [list vss [concat d:xripcap [repeat 8 xripcap] d:xripcap]] \
+        [list vss {xripsink xlhn}]]] \
+    [dict create kind n regions [list [list vss [concat d:xloada $units_bottom d:xloada]]]] \
+    [dict create kind n regions [list [list vss [concat d:xloada $units_top d:xloada]]]] \
+    [dict create kind n regions [list \
+        [list vss [concat d:xf3da [mirror {xf3sink xf3da xf3copy xf3db xf3sink xf3sink xf3db xf3copy xf3da xf3sink}] d:xf3da]]]] \
+    [dict create kind n regions [list \
+        [list vss [concat d:xm5 [mirror {xm5 xhm5 xm5 xnsd xm5 xnsd xhm5 xm5}] d:xm5 \
+            | d:xnbd xnbd xb3d xphs xhdm xhdd d:xnbd \
+            | d:xffd xffd xffpull xm2 xhm2 d:xffd]]]] \
+    [dict create kind n regions [list \
+        [list vss [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
+            | xgan xgan xgbn xgbn | xcna xcnb xripcas xhds \
+            | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]]]] \
+    [dict create kind p regions [list \
+        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xsmh xsmp xsfp xsfh xskp xlhc xlop \
+            | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
+        [list gh {xhfol}]]] \
+    [dict create kind p regions [list \
+        [list vin [concat d:xtail3 xtail3 xtail1 xtail3 xtailf xripdiode xripsrc xtail3 xtail1 xtail3 d:xtail3 \
+            | d:xbias xbias xnbs xb3s xhpd xhpu d:xbias \
+            | d:xhpm [repeat 8 xhpm] d:xhpm | d:xnss xnss xnss d:xnss]]]] \
+    [dict create kind p regions [list \
+        [list vin [concat d:xn1d [repeat 4 xn1d xn1o xn1o xn1d] d:xn1d \
+            | d:xf3pd [mirror {xf3src xf3pd xf3src xf3src xf3pd xf3src}] d:xf3pd]]]] \
+    [dict create kind p regions [list \
+        [list vin [concat d:xm3 [repeat 2 xm3 xm4 xm4 xm3] d:xm3 | d:xhm3 xhm3 xhm4 xhm4 xhm3 d:xhm3 \
+            | d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]] \
+        [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
+        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]]] \
+    [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xcm5 xcm6 xcm7 xcm8 xcf xck}]]]]
+
+set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim}
+
+load error_amp
+
+# units in x, terminals per row
+set rows_units {}
+set rows_taps {}
+set rows_wells {}
+set rows_height {}
+foreach row $rows { lay_row $row }
+
+set rows_terms {}
+foreach units $rows_units taps $rows_taps {
+    set terms {}
+    foreach unit $units { lappend terms {*}[unit_terminals $unit] }
+    foreach tap $taps {
+        lappend terms [list [lindex $tap 0] [expr {[lindex $tap 1] + 0.5}] [expr {-$diff_offset + 0.25}] down m1]
+    }
+    lappend rows_terms $terms
+}
+
+# channels: below row r, the gates of row r-1 then the diffusions of row r
+proc group_nets {terms direction} {
+    set nets {}
+    foreach term [lsort -real -index 1 $terms] {
+        lassign $term net x y dir
+        if {$dir eq $direction && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    return $nets
+}
+
+set count [llength $rows]
+set y 0.0
+set bases {}
+for {set r 0} {$r <= $count} {incr r} {
+    set lower [expr {$r > 0 ? [group_nets [lindex $rows_terms [expr {$r - 1}]] up] : {}}]
+    set upper [expr {$r < $count ? [group_nets [lindex $rows_terms $r] down] : {}}]
+    set track_y [expr {$y + 0.8}]
+    foreach net $lower {
+        set track(up,$r,$net) $track_y
+        set track_y [expr {$track_y + $track_pitch}]
+    }
+    foreach net $upper {
+        set track(down,$r,$net) $track_y
+        set track_y [expr {$track_y + $track_pitch}]
+    }
+    set y [expr {max($track_y + 0.4, $y + 2.0)}]
+    if {$r < $count} {
+        set base [expr {$y + $diff_offset}]
+        lappend bases $base
+        set y [expr {$base + [lindex $rows_height $r] + 0.3}]
+    }
+}
+set top $y
+puts "row bases: $bases"
+
+# devices, taps and wells
+for {set r 0} {$r < $count} {incr r} {
+    set base [lindex $bases $r]
+    foreach unit [lindex $rows_units $r] { draw_unit $unit $base }
+    draw_taps [dict get [lindex $rows $r] kind] [lindex $rows_taps $r] [lindex $rows_wells $r] $base [lindex $rows_height $r]
+}
+
+# stubs from each terminal to its track
+set spans {}
+for {set r 0} {$r < $count} {incr r} {
+    set base [lindex $bases $r]
+    foreach term [lindex $rows_terms $r] {
+        lassign $term net x y dir layer
+        set y [expr {$base + $y}]
+        set channel [expr {$dir eq "up" ? $r + 1 : $r}]
+        set key $dir,$channel,$net
+        set ty $track($key)
+        switch $layer {
+            m1 {
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+                square via1 $x $y 0.26
+            }
+            gate { square via1 $x $y 0.26 }
+            m3 { square via2 $x $y 0.28 }
+        }
+        set end [expr {$layer eq "m3" ? 0.24 : 0.16}]
+        if {$ty < $y} {
+            rect metal2 [expr {$x - $stub_width / 2}] [expr {$ty - 0.24}] [expr {$x + $stub_width / 2}] [expr {$y + $end}]
+        } else {
+            rect metal2 [expr {$x - $stub_width / 2}] [expr {$y - $end}] [expr {$x + $stub_width / 2}] [expr {$ty + 0.24}]
+        }
+        square via2 $x $ty 0.28
+        dict lappend spans $key $x
+    }
+}
+
+# nets on more than one track, and the ports, get a spine at the left
+set spine_nets $ports
+foreach key [dict keys $spans] {
+    lassign [split $key ,] dir channel net
+    lappend track_count($net) $key
+    if {[llength $track_count($net)] > 1 && [lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
+}
+set x -2.0
+foreach net $spine_nets {
+    set width [expr {$net in {vss vin} ? 1.0 : 0.4}]
+    set spine_x($net) [expr {$x - $width / 2}]
+    set spine_width($net) $width
+    set x [expr {$x - $width - 0.8}]
+}
+set left [expr {$x - 0.5}]
+
+dict for {key xs} $spans {
+    lassign [split $key ,] dir channel net
+    set ty $track($key)
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {[info exists spine_x($net)]} {
+        set x1 $spine_x($net)
+        square via2 $x1 $ty 0.28
+        lappend spine_y($net) $ty
+    }
+    rect metal3 [expr {$x1 - 0.3}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.3}] [expr {$ty + $track_width / 2}]
+}
+
+foreach net $spine_nets {
+    set half [expr {$spine_width($net) / 2}]
+    set x $spine_x($net)
+    set y1 [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.4}]
+    set y2 [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.4}]
+    if {$net in $ports} { set y2 [expr {$top + 1.0}] }
+    rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# ports on the spines' upper ends
+set index 0
+foreach net $ports {
+    set half [expr {$spine_width($net) / 2}]
+    rect metal2 [expr {$spine_x($net) - $half}] [expr {$top}] [expr {$spine_x($net) + $half}] [expr {$top + 1.0}]
+    label $net c metal2
+    port make [incr index]
+}
+
+puts "error_amp: [expr {$top - 0.0}] um high, from x [ongrid $left]"
+file mkdir $root/build/gds
+gds write $root/build/gds/error_amp.gds
+quit -noprompt
