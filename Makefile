@@ -32,7 +32,9 @@ test: setup ctrl
 layout: build/gds/error_amp.gds
 
 build/gds/error_amp.gds: layout/error_amp.tcl spice/error_amp.spice
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/error_amp.tcl
+	test -f $@
 
 # the whole circuit with its logic at the typical corner, and the plot in doc/
 # the plot is drawn from a run whose rows missed too, and the miss is reported after it

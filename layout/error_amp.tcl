@@ -280,7 +280,6 @@ foreach name $units_top {
 }
 
 set rows [list \
-    [dict create kind res regions [list [list vss {xhr2 xr2 xrs xrcas}]]] \
     [dict create kind res regions [list [list vss {xripres xhrs xr3}]]] \
     [dict create kind n regions [list \
         [list vss [concat d:xripcap [repeat 8 xripcap] d:xripcap]] \
@@ -293,14 +292,7 @@ set rows [list \
         [list vss [concat d:xm5 [mirror {xm5 xhm5 xm5 xnsd xm5 xnsd xhm5 xm5}] d:xm5 \
             | d:xnbd xnbd xb3d xphs xhdm xhdd d:xnbd \
             | d:xffd xffd xffpull xm2 xhm2 d:xffd]]]] \
-    [dict create kind n regions [list \
-        [list vss [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
-            | xgan xgan xgbn xgbn | xcna xcnb xripcas xhds \
-            | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]]]] \
-    [dict create kind p regions [list \
-        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xsmh xsmp xsfp xsfh xskp xlhc xlop \
-            | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
-        [list gh {xhfol}]]] \
+    [dict create kind res regions [list [list vss {xhr2 xr2 xrs xrcas}]]] \
     [dict create kind p regions [list \
         [list vin [concat d:xtail3 xtail3 xtail1 xtail3 xtailf xripdiode xripsrc xtail3 xtail1 xtail3 d:xtail3 \
             | d:xbias xbias xnbs xb3s xhpd xhpu d:xbias \
@@ -313,6 +305,14 @@ set rows [list \
             | d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]] \
         [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
         [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]]] \
+    [dict create kind n regions [list \
+        [list vss [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
+            | xgan xgan xgbn xgbn | xcna xcnb xripcas xhds \
+            | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]]]] \
+    [dict create kind p regions [list \
+        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xsmh xsmp xsfp xsfh xskp xlhc xlop \
+            | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
+        [list gh {xhfol}]]] \
     [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xcm5 xcm6 xcm7 xcm8 xcf xck}]]]]
 
 set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim}
@@ -407,54 +407,68 @@ for {set r 0} {$r < $count} {incr r} {
     }
 }
 
-# nets on more than one track, and the ports, get a spine at the left
+# nets on more than one track, and the ports, get a metal4 spine over the rows
+# a spine stands at the mean of its net's stubs, or at the nearest free column beside it
 set spine_nets $ports
 foreach key [dict keys $spans] {
     lassign [split $key ,] dir channel net
-    lappend track_count($net) $key
-    if {[llength $track_count($net)] > 1 && [lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
+    lappend track_keys($net) $key
+    lappend net_x($net) {*}[dict get $spans $key]
+    lappend net_y($net) $track($key)
+    if {[llength $track_keys($net)] > 1 && $net ni $spine_nets} { lappend spine_nets $net }
 }
-set x -2.0
+
+set columns {}
 foreach net $spine_nets {
-    set width [expr {$net in {vss vin} ? 1.0 : 0.4}]
-    set spine_x($net) [expr {$x - $width / 2}]
-    set spine_width($net) $width
-    set x [expr {$x - $width - 0.8}]
+    set width [expr {$net in {vss vin} ? 1.2 : 0.6}]
+    set y1 [expr {[tcl::mathfunc::min {*}$net_y($net)] - 0.5}]
+    set y2 [expr {[tcl::mathfunc::max {*}$net_y($net)] + 0.5}]
+    if {$net in $ports} { set y2 [expr {max($y2, $y1 + 3.0)}] }
+    set total 0.0
+    foreach x $net_x($net) { set total [expr {$total + $x}] }
+    set mean [expr {round($total / [llength $net_x($net)])}]
+    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8} {
+        set x [expr {$mean + $step}]
+        set free 1
+        foreach column $columns {
+            lassign $column cx cw cy1 cy2
+            if {abs($x - $cx) < ($width + $cw) / 2 + 0.4 && $y1 < $cy2 + 0.4 && $cy1 < $y2 + 0.4} { set free 0 }
+        }
+        if {$free} break
+    }
+    if {!$free} { error "no free column for the spine of $net" }
+    lappend columns [list $x $width $y1 $y2]
+    set spine($net) [list $x $width $y1 $y2]
 }
-set left [expr {$x - 0.5}]
 
 dict for {key xs} $spans {
     lassign [split $key ,] dir channel net
     set ty $track($key)
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    if {[info exists spine_x($net)]} {
-        set x1 $spine_x($net)
-        square via2 $x1 $ty 0.28
-        lappend spine_y($net) $ty
+    if {[info exists spine($net)]} {
+        set x [lindex $spine($net) 0]
+        set x1 [expr {min($x1, $x)}]
+        set x2 [expr {max($x2, $x)}]
+        square via3 $x $ty 0.32
     }
     rect metal3 [expr {$x1 - 0.3}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.3}] [expr {$ty + $track_width / 2}]
 }
 
 foreach net $spine_nets {
-    set half [expr {$spine_width($net) / 2}]
-    set x $spine_x($net)
-    set y1 [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.4}]
-    set y2 [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.4}]
-    if {$net in $ports} { set y2 [expr {$top + 1.0}] }
-    rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    lassign $spine($net) x width y1 y2
+    rect metal4 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
 
 # ports on the spines' upper ends
 set index 0
 foreach net $ports {
-    set half [expr {$spine_width($net) / 2}]
-    rect metal2 [expr {$spine_x($net) - $half}] [expr {$top}] [expr {$spine_x($net) + $half}] [expr {$top + 1.0}]
-    label $net c metal2
+    lassign $spine($net) x width y1 y2
+    box values [at [expr {$x - $width / 2}]] [at [expr {$y2 - 1.0}]] [at [expr {$x + $width / 2}]] [at $y2]
+    label $net c metal4
     port make [incr index]
 }
 
-puts "error_amp: [expr {$top - 0.0}] um high, from x [ongrid $left]"
 file mkdir $root/build/gds
 gds write $root/build/gds/error_amp.gds
 quit -noprompt
