@@ -101,10 +101,10 @@ proc lay_row {row} {
                 set x [expr {$x + 1.0}]
                 continue
             }
-            if {$kind eq "cap"} {
+            if {$kind in {cap stack}} {
                 set w [dict get $device($name) w]
                 set half [expr {$w / 2.0 + 0.93}]
-                lappend units [list cap $name $w [expr {$x + $half}]]
+                lappend units [list $kind $name $w [expr {$x + $half}]]
                 set x [expr {$x + 2 * $half + 2.0}]
                 set height [expr {max($height, $w + 4.2)}]
                 continue
@@ -117,7 +117,7 @@ proc lay_row {row} {
             set height [expr {max($height, $w + 0.75)}]
         }
         set x [expr {$x + 0.5}]
-        lappend taps [list $rail $x0 $x]
+        if {$kind ne "stack"} { lappend taps [list $rail $x0 $x] }
         if {$kind eq "p"} { lappend wells [list $x0 $x] }
         set x [expr {$x + 2.5}]
     }
@@ -168,7 +168,7 @@ proc unit_terminals {unit} {
                 lappend result [list $b $cx 1.28 down m1]
             }
         }
-    } else {
+    } elseif {$kind eq "cap"} {
         lassign $unit - name w cx
         lassign [dict get $device($name) nets] top bottom
         lappend result [list $top [expr {$cx - $w / 4.0}] 0.5 down m3]
@@ -231,6 +231,14 @@ proc draw_unit {unit base} {
         set cell [cell_for sky130_fd_pr__cap_mim_m3_1 w $w l $w]
         set cy [expr {$base + 3.5 + $w / 2.0 + 0.2}]
         place $cell $cx $cy
+        if {$kind eq "stack"} {
+            # a stacked unit joins the one below it plate to plate
+            global previous_base
+            set below [expr {$previous_base + 3.5 + $w / 2.0 + 0.2}]
+            rect metal4 [expr {$cx - 3.0}] [expr {$below + $w / 2.0 - 1.0}] [expr {$cx + 3.0}] [expr {$cy - $w / 2.0 + 1.0}]
+            rect metal3 [expr {$cx - $w / 2.0}] [expr {$below + $w / 2.0}] [expr {$cx + $w / 2.0}] [expr {$cy - $w / 2.0}]
+            return
+        }
         # both plates leave downwards, the top one in metal4 to a pad held 2 um off the bottom plate
         set xt [expr {$cx - $w / 4.0}]
         rect metal4 [expr {$xt - 0.5}] [expr {$base + 0.5}] [expr {$xt + 0.5}] [expr {$cy - $w / 2.0 + 0.5}]
@@ -272,48 +280,47 @@ proc mirror {list} { return [concat $list [lreverse $list]] }
 read_schematic $root/spice/error_amp.spice
 
 # floorplan, bottom row first
-# the 2/10 um units: each column holds one side of a pair above and the other below
+# the 2/10 um units: each column holds one side of a pair above and the other below,
+# and the second half of the columns stands over the first with its rows swapped
 set units_top {xboa xloada xbob xloadb xboa xloada xbob xloadb xn1a xloada xrfd xloadb xbob xloada xboa xloadb xbob xloada xboa}
 set units_bottom {}
 foreach name $units_top {
     lappend units_bottom [string map {xboa xbob xbob xboa xloada xloadb xloadb xloada xn1a xn1b xrfd xrfm} $name]
 }
 
+proc nrow {tokens} { return [dict create kind n regions [list [list vss $tokens]]] }
+proc prow {args} { return [dict create kind p regions $args] }
+
 set rows [list \
     [dict create kind res regions [list [list vss {xripres xhrs xr3}]]] \
-    [dict create kind n regions [list \
-        [list vss [concat d:xripcap [repeat 8 xripcap] d:xripcap]] \
-        [list vss {xripsink xlhn}]]] \
-    [dict create kind n regions [list [list vss [concat d:xloada $units_bottom d:xloada]]]] \
-    [dict create kind n regions [list [list vss [concat d:xloada $units_top d:xloada]]]] \
-    [dict create kind n regions [list \
-        [list vss [concat d:xf3da [mirror {xf3sink xf3da xf3copy xf3db xf3sink xf3sink xf3db xf3copy xf3da xf3sink}] d:xf3da]]]] \
-    [dict create kind n regions [list \
-        [list vss [concat d:xm5 [mirror {xm5 xhm5 xm5 xnsd xm5 xnsd xhm5 xm5}] d:xm5 \
-            | d:xnbd xnbd xb3d xphs xhdm xhdd d:xnbd \
-            | d:xffd xffd xffpull xm2 xhm2 d:xffd]]]] \
+    [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap | xripsink xlhn]] \
+    [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap]] \
+    [nrow [concat d:xloada [lrange $units_bottom 0 9] d:xloada]] \
+    [nrow [concat d:xloada [lrange $units_top 0 9] d:xloada]] \
+    [nrow [concat d:xloada [lrange $units_top 10 end] d:xloada]] \
+    [nrow [concat d:xloada [lrange $units_bottom 10 end] d:xloada]] \
+    [nrow [concat d:xf3da [mirror {xf3sink xf3da xf3copy xf3db xf3sink xf3sink xf3db xf3copy xf3da xf3sink}] d:xf3da]] \
+    [nrow [concat d:xm5 [mirror {xm5 xhm5 xm5 xnsd xm5 xnsd xhm5 xm5}] d:xm5 \
+        | d:xnbd xnbd xb3d xphs xhdm xhdd d:xnbd | d:xffd xffd xffpull xm2 xhm2 d:xffd]] \
     [dict create kind res regions [list [list vss {xhr2 xr2 xrs xrcas}]]] \
-    [dict create kind p regions [list \
-        [list vin [concat d:xtail3 xtail3 xtail1 xtail3 xtailf xripdiode xripsrc xtail3 xtail1 xtail3 d:xtail3 \
-            | d:xbias xbias xnbs xb3s xhpd xhpu d:xbias \
-            | d:xhpm [repeat 8 xhpm] d:xhpm | d:xnss xnss xnss d:xnss]]]] \
-    [dict create kind p regions [list \
-        [list vin [concat d:xn1d [repeat 4 xn1d xn1o xn1o xn1d] d:xn1d \
-            | d:xf3pd [mirror {xf3src xf3pd xf3src xf3src xf3pd xf3src}] d:xf3pd]]]] \
-    [dict create kind p regions [list \
-        [list vin [concat d:xm3 [repeat 2 xm3 xm4 xm4 xm3] d:xm3 | d:xhm3 xhm3 xhm4 xhm4 xhm3 d:xhm3 \
-            | d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]] \
+    [prow [list vin [concat d:xtail3 xtail3 xtail1 xtail3 xtailf xripdiode xripsrc xtail3 xtail1 xtail3 d:xtail3 \
+        | d:xbias xbias xnbs xb3s xhpd xhpu d:xbias | d:xhpm [repeat 8 xhpm] d:xhpm | d:xnss xnss xnss d:xnss]]] \
+    [prow [list vin [concat d:xn1d [repeat 2 xn1d xn1o xn1o xn1d] d:xn1d]]] \
+    [prow [list vin [concat d:xn1d [repeat 2 xn1o xn1d xn1d xn1o] d:xn1d]]] \
+    [prow [list vin [concat d:xm3 [repeat 2 xm3 xm4 xm4 xm3] d:xm3 | d:xhm3 xhm3 xhm4 xhm4 xhm3 d:xhm3 \
+        | d:xf3pd [mirror {xf3src xf3pd xf3src xf3src xf3pd xf3src}] d:xf3pd]]] \
+    [prow \
+        [list vin [concat d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]] \
         [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
-        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]]] \
-    [dict create kind n regions [list \
-        [list vss [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
-            | xgan xgan xgbn xgbn | xcna xcnb xripcas xhds \
-            | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]]]] \
-    [dict create kind p regions [list \
+        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
+    [nrow [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
+        | xgan xgan xgbn xgbn | xcna xcnb xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]] \
+    [prow \
         [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xsmh xsmp xsfp xsfh xskp xlhc xlop \
             | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
-        [list gh {xhfol}]]] \
-    [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xcm5 xcm6 xcm7 xcm8 xcf xck}]]]]
+        [list gh {xhfol}]] \
+    [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck xcf}]]] \
+    [dict create kind stack regions [list [list vss {xcm5 xcm6 xcm7 xcm8}]]]]
 
 set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim}
 
@@ -375,6 +382,7 @@ puts "row bases: $bases"
 for {set r 0} {$r < $count} {incr r} {
     set base [lindex $bases $r]
     foreach unit [lindex $rows_units $r] { draw_unit $unit $base }
+    set previous_base $base
     draw_taps [dict get [lindex $rows $r] kind] [lindex $rows_taps $r] [lindex $rows_wells $r] $base [lindex $rows_height $r]
 }
 
@@ -423,7 +431,7 @@ foreach net $spine_nets {
     set width [expr {$net in {vss vin} ? 1.2 : 0.6}]
     set y1 [expr {[tcl::mathfunc::min {*}$net_y($net)] - 0.5}]
     set y2 [expr {[tcl::mathfunc::max {*}$net_y($net)] + 0.5}]
-    if {$net in $ports} { set y2 [expr {max($y2, $y1 + 3.0)}] }
+    if {$net in $ports} { set y1 [expr {min($y1, $y2 - 3.0)}] }
     set total 0.0
     foreach x $net_x($net) { set total [expr {$total + $x}] }
     set mean [expr {round($total / [llength $net_x($net)])}]

@@ -1,0 +1,43 @@
+"""Generates the error amplifier's layout plot in doc/ from the GDS that layout/error_amp.tcl writes."""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/error_amp.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/error_amp_layout.png"
+
+# drawing layers and their colours, lowest first
+layers = [
+    ("nwell", 64, 20, 0xc8c8c8),
+    ("diffusion", 65, 20, 0x2e8b57),
+    ("tap", 65, 44, 0x2e8b57),
+    ("poly", 66, 20, 0xd03030),
+    ("metal1", 68, 20, 0x3060e0),
+    ("metal2", 69, 20, 0xd040d0),
+    ("metal3", 70, 20, 0x30b0b0),
+    ("mim", 89, 44, 0xe0a020),
+    ("metal4", 71, 20, 0x909030),
+]
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+for name, layer, datatype, colour in layers:
+    props = lay.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@1"
+    props.name = name
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 1 if name == "nwell" else 5
+    props.transparent = True
+    view.insert_layer(view.end_layers(), props)
+view.zoom_fit()
+
+os.makedirs(os.path.dirname(png), exist_ok=True)
+view.save_image(png, 900, 900)
