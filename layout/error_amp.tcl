@@ -93,8 +93,9 @@ proc lay_row {row} {
             set dummy [string match d:* $token]
             set name [string range $token [expr {$dummy ? 2 : 0}] end]
             if {$kind eq "res"} {
-                foreach length [segments $name] {
-                    lappend units [list res $name $length [expr {$x + 0.635}]]
+                set lengths [expr {$dummy ? 27 : [segments $name]}]
+                foreach length $lengths {
+                    lappend units [list res $name $length [expr {$x + 0.635}] $dummy $rail]
                     set x [expr {$x + 2.4}]
                     set height [expr {max($height, $length + 4.6)}]
                 }
@@ -156,7 +157,8 @@ proc unit_terminals {unit} {
         }
     } elseif {$kind eq "res"} {
         # segments alternate ends, the first starts at the bottom
-        lassign $unit - name length cx
+        lassign $unit - name length cx dummy rail
+        if {$dummy} { return [list [list $rail $cx 1.28 down m1]] }
         set index [lsearch -exact [res_order $name] $unit]
         set count [llength [segments $name]]
         lassign [dict get $device($name) nets] a b
@@ -182,7 +184,8 @@ proc res_order {name} {
     set list {}
     foreach units $rows_units {
         foreach unit $units {
-            if {[lindex $unit 0] eq "res" && [lindex $unit 1] eq $name} { lappend list $unit }
+            lassign $unit kind unit_name - - dummy
+            if {$kind eq "res" && $unit_name eq $name && !$dummy} { lappend list $unit }
         }
     }
     return $list
@@ -207,9 +210,13 @@ proc draw_unit {unit base} {
             rect metal1 [expr {$cx - 0.18}] [expr {$pad - 0.13}] [expr {$cx + 0.18}] [expr {$pad + 0.13}]
         }
     } elseif {$kind eq "res"} {
-        lassign $unit - name length cx
+        lassign $unit - name length cx dummy
         set cell [cell_for sky130_fd_pr__res_high_po w 0.35 l $length guard 0]
         place $cell $cx [expr {$base + $length / 2.0 + 2.28}]
+        if {$dummy} {
+            rect metal1 [expr {$cx - 0.125}] [expr {$base + 1.0}] [expr {$cx + 0.125}] [expr {$base + $length + 3.5}]
+            return
+        }
         # series links between the heads of neighbouring segments
         set order [res_order $name]
         set index [lsearch -exact $order $unit]
@@ -292,7 +299,7 @@ proc nrow {tokens} { return [dict create kind n regions [list [list vss $tokens]
 proc prow {args} { return [dict create kind p regions $args] }
 
 set rows [list \
-    [dict create kind res regions [list [list vss {xripres xhrs xr3}]]] \
+    [dict create kind res regions [list [list vss {d:xripres xripres xhrs xr3 d:xr3}]]] \
     [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap | xripsink xlhn]] \
     [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap]] \
     [nrow [concat d:xloada [lrange $units_bottom 0 9] d:xloada]] \
@@ -302,7 +309,7 @@ set rows [list \
     [nrow [concat d:xf3da [mirror {xf3sink xf3da xf3copy xf3db xf3sink xf3sink xf3db xf3copy xf3da xf3sink}] d:xf3da]] \
     [nrow [concat d:xm5 [mirror {xm5 xhm5 xm5 xnsd xm5 xnsd xhm5 xm5}] d:xm5 \
         | d:xnbd xnbd xb3d xphs xhdm xhdd d:xnbd | d:xffd xffd xffpull xm2 xhm2 d:xffd]] \
-    [dict create kind res regions [list [list vss {xhr2 xr2 xrs xrcas}]]] \
+    [dict create kind res regions [list [list vss {d:xhr2 xhr2 xr2 xrs xrcas d:xrcas}]]] \
     [prow [list vin [concat d:xtail3 xtail3 xtail1 xtail3 xtailf xripdiode xripsrc xtail3 xtail1 xtail3 d:xtail3 \
         | d:xbias xbias xnbs xb3s xhpd xhpu d:xbias | d:xhpm [repeat 8 xhpm] d:xhpm | d:xnss xnss xnss d:xnss]]] \
     [prow [list vin [concat d:xn1d [repeat 2 xn1d xn1o xn1o xn1d] d:xn1d]]] \
@@ -314,7 +321,7 @@ set rows [list \
         [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
         [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
     [nrow [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
-        | xgan xgan xgbn xgbn | xcna xcnb xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]] \
+        | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]] \
     [prow \
         [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xsmh xsmp xsfp xsfh xskp xlhc xlop \
             | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
