@@ -331,6 +331,9 @@ set rows [list \
 
 set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim}
 
+# the integrator and stage two nodes keep an empty track or column on each side
+set quiet {n1 out cmn}
+
 load error_amp
 
 # units in x, terminals per row
@@ -367,13 +370,13 @@ for {set r 0} {$r <= $count} {incr r} {
     set lower [expr {$r > 0 ? [group_nets [lindex $rows_terms [expr {$r - 1}]] up] : {}}]
     set upper [expr {$r < $count ? [group_nets [lindex $rows_terms $r] down] : {}}]
     set track_y [expr {$y + 0.8}]
-    foreach net $lower {
-        set track(up,$r,$net) $track_y
-        set track_y [expr {$track_y + $track_pitch}]
-    }
-    foreach net $upper {
-        set track(down,$r,$net) $track_y
-        set track_y [expr {$track_y + $track_pitch}]
+    foreach direction {up down} nets [list $lower $upper] {
+        foreach net $nets {
+            if {$net in $quiet} { set track_y [expr {$track_y + $track_pitch}] }
+            set track($direction,$r,$net) $track_y
+            set track_y [expr {$track_y + $track_pitch}]
+            if {$net in $quiet} { set track_y [expr {$track_y + $track_pitch}] }
+        }
     }
     set y [expr {max($track_y + 0.4, $y + 2.0)}]
     if {$r < $count} {
@@ -442,17 +445,18 @@ foreach net $spine_nets {
     set total 0.0
     foreach x $net_x($net) { set total [expr {$total + $x}] }
     set mean [expr {round($total / [llength $net_x($net)])}]
-    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8} {
-        set x [expr {$mean + $step}]
+    for {set step 0} {$step < 60} {incr step} {
+        set x [expr {$mean + ($step % 2 ? -1 : 1) * (($step + 1) / 2)}]
         set free 1
         foreach column $columns {
             lassign $column cx cw cy1 cy2
-            if {abs($x - $cx) < ($width + $cw) / 2 + 0.4 && $y1 < $cy2 + 0.4 && $cy1 < $y2 + 0.4} { set free 0 }
+            set clearance [expr {$net in $quiet || [lindex $column 4] in $quiet ? 2.0 : 0.4}]
+            if {abs($x - $cx) < ($width + $cw) / 2 + $clearance && $y1 < $cy2 + 0.4 && $cy1 < $y2 + 0.4} { set free 0 }
         }
         if {$free} break
     }
     if {!$free} { error "no free column for the spine of $net" }
-    lappend columns [list $x $width $y1 $y2]
+    lappend columns [list $x $width $y1 $y2 $net]
     set spine($net) [list $x $width $y1 $y2]
 }
 

@@ -23,19 +23,18 @@ layers = [
 ]
 
 view = lay.LayoutView()
-view.load_layout(gds, True)
+view.load_layout(gds, False)
 view.max_hier()
+view.clear_layers()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 for name, layer, datatype, colour in layers:
     props = lay.LayerPropertiesNode()
     props.source = f"{layer}/{datatype}@1"
     props.name = name
     props.fill_color = colour
     props.frame_color = colour
-    props.dither_pattern = 1 if name == "nwell" else 5
-    props.transparent = True
+    props.dither_pattern = 0 if name in ("nwell", "diffusion", "tap") else 5
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
 
