@@ -75,7 +75,7 @@ proc unit_size {name} {
 
 proc is_pmos {model} { return [string match *pfet* $model] }
 
-# place units of one row in x, collect their terminals
+# units of one row in x, with their taps and wells
 proc lay_row {row} {
     global device unit_gap rows_units rows_taps rows_wells rows_height
     set kind [dict get $row kind]
@@ -386,7 +386,6 @@ for {set r 0} {$r <= $count} {incr r} {
     }
 }
 set top $y
-puts "row bases: $bases"
 
 # devices, taps and wells
 for {set r 0} {$r < $count} {incr r} {

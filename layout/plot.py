@@ -38,5 +38,8 @@ for name, layer, datatype, colour in layers:
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
 
+# the image takes the layout's proportions, 1000 pixels on its longer side
+box = view.cellview(0).layout().top_cell().dbbox()
+scale = 1000 / max(box.width(), box.height())
 os.makedirs(os.path.dirname(png), exist_ok=True)
-view.save_image(png, 900, 900)
+view.save_image(png, round(box.width() * scale) + 20, round(box.height() * scale) + 20)
