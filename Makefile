@@ -7,7 +7,7 @@ CROSSINGS = ss_cold_low,ff_hot_lowvin,ff_cold_high
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup ctrl test wake clean crossings loop-table
+.PHONY: setup ctrl test amp-signoff wake clean crossings loop-table
 
 setup: build/requirements.stamp
 
@@ -28,6 +28,10 @@ test: setup ctrl
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/kalstart.toml
+
+# the error amplifier alone, its schematic until the layout lands
+amp-signoff: setup
+	$(SIGNOFF) run signoff/error_amp.toml
 
 # the whole circuit with its logic at the typical corner, and the plot in doc/
 # the plot is drawn from a run whose rows missed too, and the miss is reported after it

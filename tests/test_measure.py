@@ -100,3 +100,52 @@ def test_trip_without_the_regulated_value_fails(tmp_path):
     found, output = run_text(tmp_path, text)
     assert "trip_ma" not in found
     assert "Error" in output or "rror" in output
+
+
+def test_balance_of_a_known_amplifier():
+    found, _ = run("measure_balance.sp")
+    assert found["offset_mv"] == pytest.approx(4.0, abs=0.001)
+    assert found["gain_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_balance_leaves_n2_at_vref():
+    found, _ = run("measure_balance.sp")
+    assert found["n2_v"] == pytest.approx(0.6, abs=0.001)
+
+
+def test_balance_of_a_negative_offset(tmp_path):
+    text = (CASES / "measure_balance.sp").read_text().replace("- 4m)", "+ 7m)")
+    found, _ = run_text(tmp_path, text)
+    assert found["offset_mv"] == pytest.approx(-7.0, abs=0.001)
+
+
+def test_balance_of_a_lower_gain(tmp_path):
+    text = (CASES / "measure_balance.sp").read_text().replace("1000 *", "100 *")
+    found, _ = run_text(tmp_path, text)
+    assert found["gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["offset_mv"] == pytest.approx(4.0, abs=0.001)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("0.6 + 0.55 * tanh(1000", "0.6 - 0.55 * tanh(1000"),
+        ("- 4m)", "- 70m)"),
+        ("v = 0.6 + 0.55 * tanh(1000 * (v(fb) - v(vref) - 4m) / 0.55)", "v = 1.8"),
+    ],
+    ids=["swapped_sign", "outside_the_bracket", "output_at_a_rail"],
+)
+def test_balance_without_a_rising_crossing_fails(tmp_path, old, new):
+    text = (CASES / "measure_balance.sp").read_text().replace(old, new)
+    assert text != (CASES / "measure_balance.sp").read_text()
+    found, output = run_text(tmp_path, text)
+    assert "offset_mv" not in found
+    assert "gain_db" not in found
+    assert "Error" in output
+
+
+def test_balance_without_its_source_fails(tmp_path):
+    text = (CASES / "measure_balance.sp").read_text().replace("set balance_source = vstep\n", "")
+    found, output = run_text(tmp_path, text)
+    assert "offset_mv" not in found
+    assert "Error" in output
