@@ -1,11 +1,10 @@
-* balance of an amplifier's output n2 against vref
-* The deck names the source that moves fb in balance_source, with an ac magnitude of 1, and
-* brackets its dc value with balance_low and balance_high. n2 must rise through vref across
-* the bracket, as the regulator's loop needs; a bracket that n2 does not cross, or crosses
-* falling, is an error. Each of balance_steps halves the bracket on the sign of n2 - vref.
-* offset_mV is fb - vref at the middle of the last bracket, and gain_dB the gain from fb - vref
-* to n2 at 0.1 mHz, below the integrator's pole. That operating point stays the current plot.
-* The bracket is carried in variables of six digits, so keep the source's value near zero.
+* balance of n2 against vref
+* The deck sets balance_source, a source with an ac magnitude of 1 that moves fb, its bracket
+* balance_low and balance_high, and balance_steps. n2 must rise through vref across the bracket,
+* as the loop needs, or the include fails. offset_mV is fb - vref at the balance, and gain_dB
+* the gain from fb - vref to n2 there at 0.1 mHz, below the integrator's pole. The balance's
+* operating point stays the current plot.
+* The bracket is carried in variables of six digits, so the source's value must stay near zero.
 .control
 set balance_rises = 0
 alter $balance_source dc = $balance_low
