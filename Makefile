@@ -7,7 +7,7 @@ CROSSINGS = ss_cold_low,ff_hot_lowvin,ff_cold_high
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup ctrl test wake clean crossings loop-table layout
+.PHONY: setup ctrl test amp-signoff wake clean crossings loop-table layout
 
 setup: build/requirements.stamp
 
@@ -23,11 +23,15 @@ build/ctrl/kalstart_ctrl.vvp: rtl/kalstart_ctrl.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -Wall -s kalstart_ctrl -o $@ $<
 
-test: setup ctrl
+# both sign-offs run, and either failing fails the target
+test: setup ctrl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	$(SIGNOFF) run signoff/kalstart.toml
+	status=0; \
+	$(SIGNOFF) run signoff/kalstart.toml || status=1; \
+	$(SIGNOFF) run signoff/error_amp.toml || status=1; \
+	exit $$status
 
 layout: build/gds/error_amp.gds
 
@@ -35,6 +39,10 @@ build/gds/error_amp.gds: layout/error_amp.tcl spice/error_amp.spice
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/error_amp.tcl
 	test -f $@
+
+# the error amplifier alone, drawn and extracted
+amp-signoff: setup layout
+	$(SIGNOFF) run signoff/error_amp.toml
 
 # the whole circuit with its logic at the typical corner, and the plot in doc/
 # the plot is drawn from a run whose rows missed too, and the miss is reported after it

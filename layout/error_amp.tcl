@@ -321,7 +321,7 @@ set rows [list \
         [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
         [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
     [nrow [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
-        | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhnb xhnb d:xm2off]] \
+        | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhen d:xm2off]] \
     [prow \
         [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xsmh xsmp xsfp xsfh xskp xlhc xlop \
             | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
@@ -329,7 +329,7 @@ set rows [list \
     [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck xcf}]]] \
     [dict create kind stack regions [list [list vss {xcm5 xcm6 xcm7 xcm8}]]]]
 
-set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim}
+set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim en}
 
 # the integrator and stage two nodes keep an empty track or column on each side
 set quiet {n1 out cmn}

@@ -245,8 +245,4 @@ xck ckn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xskn ckn cal out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xskp ckn calb out vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wiring
-cn2 out vss 30f
-cn1 n1 vss 20f
-
 .ends error_amp
