@@ -377,7 +377,11 @@ The driver release on a rising supply drew 420 mA at fast_hot
    bias line, the mirror carried only a few uA, and with the replica's N2 at ground after the
    enable the plate stayed at 0.02 V: the wake-up drew 120 mA at tt in a whole sign-off run.
    The replica's stage and its mirror are now cut by switches on en, which the amplifier
-   takes as a port for this.
+   takes as a port for this. The plate first reached the loop through the transmission gate of the
+   old hold, which left the loop's node at VIN outside calibration. Its leakage into N1 moved
+   VOUT 1.6 mV between 1.62 and 1.98 V at fast_hot and 20 mA, and line regulation read 3.9 mV/V
+   against 1.4 before. The loop now drives the plate with no switch between, and its output
+   mirror is held off outside calibration (1.2 mV/V).
 
 Supply current in shutdown
 --------------------------

@@ -122,26 +122,28 @@ xcm7 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcm8 vout cmn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * plate hold
-* In calibration the opened plate of c_m (cmh) is held where stage two balances n2 with the pass
-* device just on, so that on release the driver meets a gate near the light-load one and the
-* ramp starts at once. A half-size replica of stage two with its sink and r2 (n2h) drives a
-* copy of the follower (one 10 um finger on a twentieth of the pull-up), whose source gh drives
-* a copy of the pass device (four fingers). The copy's current, mirrored sixteen times over,
-* lifts cmh against a 2 ua sink, so cmh settles where the copy carries 0.125 ua, the density of
-* 0.05 mA of load, half the least load, with its drain near 0.5 V; wired as a diode at 0.4 V of
-* vsd, the copy read the gate 39 mV lower at fast_hot and 1.98 V. Held at the density of 0.2 mA,
-* a warm re-enable at fast_hot pushed vout 4 mV up and its settling read 0.48 mV. The level so
-* follows vin, the sink, r2, stage two, the follower and the pass device, each through its
-* copy. A plate held at a diode's vsg below vin instead left n1 at 1.04 V on a power-up
-* released at vin 1.58 V (fast_hot), where stage two gave 6 ua against its 9.6 ua sink and the
-* supply drew 430 ma; held where a copy of stage two carries a fixed share of the sink, n1
-* started 60 to 80 mV of vout high at slow_cold. c_m is the loop's one slow pole. Everything
-* here is cut outside calibration, where n2h rests at vin and the copies carry nothing.
+* In calibration the opened plate of c_m (cmn) is held where stage two balances n2 with the pass
+* device just on, so that on release the driver meets a gate near the light-load one and the ramp
+* starts at once. A half-size replica of stage two with its sink and r2 (n2h) drives a copy of the
+* follower (one 10 um finger on a twentieth of the pull-up), whose source gh drives a copy of the
+* pass device (four fingers). The copy's current, mirrored sixteen times over, lifts the plate
+* against a 2 ua sink, so it settles where the copy carries 0.125 ua, the density of 0.05 mA of
+* load, half the least load, with its drain near 0.5 V; wired as a diode at 0.4 V of vsd, the copy
+* read the gate 39 mV lower at fast_hot and 1.98 V. Held at the density of 0.2 mA, a warm re-
+* enable at fast_hot pushed vout 4 mV up and its settling read 0.48 mV. The level so follows vin,
+* the sink, r2, stage two, the follower and the pass device, each through its copy. A plate held
+* at a diode's vsg below vin instead left n1 at 1.04 V on a power-up released at vin 1.58 V
+* (fast_hot), where stage two gave 6 ua against its 9.6 ua sink and the supply drew 430 ma; held
+* where a copy of stage two carries a fixed share of the sink, n1 started 60 to 80 mV of vout high
+* at slow_cold. c_m is the loop's one slow pole. The loop drives the plate with no switch between,
+* since a switch left the hold node at vin outside calibration and its leakage into n1 took the
+* line regulation at fast_hot from 1.4 to 3.9 mV/V. Everything here is cut outside calibration,
+* where n2h rests at vin and the copies carry nothing.
 * replica of stage two at half its current: half the width, twice the degeneration
-xhm2 p2h cmh s2h vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhm2 p2h cmn s2h vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhrs s2h s2hb vss sky130_fd_pr__res_high_po w=0.35 l=160
-* cut outside calibration and with en low, since cal is high in shutdown and cmh then floats
-* with the plate (12.9 ua at fast_hot with the cal switch alone)
+* cut outside calibration and with en low, since cal is high in shutdown and the plate then
+* floats (12.9 ua at fast_hot with the cal switch alone)
 xhoff s2hb cal s2hc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 xhen s2hc en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhm3 p2h p2h vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
@@ -156,23 +158,21 @@ xhpus gh calb hpu vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xhfol vss n2h gh gh sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pass copy, four 4 um fingers
 xhpc hd gh vin vin sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-* its current twice, then eight times, into cmh
+* its current twice, then eight times, into the plate
 xhdd hd hd hds vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhdm he hd hds vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gh is pulled to vin outside calibration. In shutdown cal is high and gh floats, so the
 * mirror's common source is cut with en (4.7 ua at fast_hot without it). A cut on the nmos
 * bias line limited the mirror to a few ua, and with n2h at ground the plate stayed there.
 xhgu gh cal vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the output mirror is held off outside calibration, since it then hangs on n1
+xheu he cal vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhds hds en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhpd he he vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhpm cmh he vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xhpm cmn he vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 * 2 ua sink from the nmos bias line, in calibration only
-xphs cmh nbias phe vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs cmn nbias phe vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphe phe cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a transmission gate: the pmos alone cannot pass 0.76 V at slow_cold (vsg 0.76 V at its
-* threshold), and there the plate stayed near ground through calibration
-xsmh cmn calb cmh vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsmhn cmn cal cmh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmn cmn calb n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmp cmn cal n1 vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
