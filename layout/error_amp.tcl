@@ -320,10 +320,10 @@ set rows [list \
         [list vin [concat d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]] \
         [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
         [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
-    [nrow [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmhn xsmn xsfn xskn \
+    [nrow [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmn xsfn xskn \
         | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhen d:xm2off]] \
     [prow \
-        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xsmh xsmp xsfp xsfh xskp xlhc xlop \
+        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xheu xsmp xsfp xsfh xskp xlhc xlop \
             | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
         [list gh {xhfol}]] \
     [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck xcf}]]] \
