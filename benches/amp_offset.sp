@@ -64,7 +64,7 @@ xssup ss 0 vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 xramp ramp ss vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlimup lim 0 vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xamp vin_amp 0 vref ss fb vout n2 ib_amp trimp trimn cal ramp lim error_amp
+xamp vin_amp 0 vref ss fb vout n2 ib_amp trimp trimn cal ramp lim en error_amp
 
 * n2's loads, the driver on the pass gate and the comparator's input
 * the replica's drain is on vout, where the limiter's equaliser holds it
