@@ -299,34 +299,39 @@ proc nrow {tokens} { return [dict create kind n regions [list [list vss $tokens]
 proc prow {args} { return [dict create kind p regions $args] }
 
 set rows [list \
-    [dict create kind res regions [list [list vss {d:xripres xripres xhrs xr3 d:xr3}]]] \
+    [dict create kind res regions [list [list vss {d:xripres xripres xhrs d:xhrs}]]] \
     [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap | xripsink xlhn]] \
     [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap]] \
     [nrow [concat d:xloada [lrange $units_bottom 0 9] d:xloada]] \
     [nrow [concat d:xloada [lrange $units_top 0 9] d:xloada]] \
     [nrow [concat d:xloada [lrange $units_top 10 end] d:xloada]] \
     [nrow [concat d:xloada [lrange $units_bottom 10 end] d:xloada]] \
-    [nrow [concat d:xf3da [mirror {xf3sink xf3da xf3copy xf3db xf3sink xf3sink xf3db xf3copy xf3da xf3sink}] d:xf3da]] \
-    [nrow [concat d:xm5 [mirror {xm5 xhm5 xm5 xnsd xm5 xnsd xhm5 xm5}] d:xm5 \
-        | d:xnbd xnbd xb3d xphs xhdm xhdd d:xnbd | d:xffd xffd xffpull xm2 xhm2 d:xffd]] \
-    [dict create kind res regions [list [list vss {d:xhr2 xhr2 xr2 xrs xrcas d:xrcas}]]] \
+    [nrow [concat xcali xs1n xs2n xs3a xlhk xlon xhna xgaz xgbz xhs5 xphe xsmn \
+        | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xhds | d:xnbd xnbd xb3d xphs xhdm xhdd xhm2 d:xnbd \
+        | d:xm2off [repeat 4 xm2off] xhoff xhoff xhen d:xm2off]] \
+    [dict create kind res regions [list [list vss {d:xhr2 xhr2 xrs xrcas d:xrcas}]]] \
     [prow [list vin [concat d:xtail3 xtail3 xtail1 xtail3 xtailf xripdiode xripsrc xtail3 xtail1 xtail3 d:xtail3 \
         | d:xbias xbias xnbs xb3s xhpd xhpu d:xbias | d:xhpm [repeat 8 xhpm] d:xhpm | d:xnss xnss xnss d:xnss]]] \
     [prow [list vin [concat d:xn1d [repeat 2 xn1d xn1o xn1o xn1d] d:xn1d]]] \
     [prow [list vin [concat d:xn1d [repeat 2 xn1o xn1d xn1d xn1o] d:xn1d]]] \
-    [prow [list vin [concat d:xm3 [repeat 2 xm3 xm4 xm4 xm3] d:xm3 | d:xhm3 xhm3 xhm4 xhm4 xhm3 d:xhm3 \
-        | d:xf3pd [mirror {xf3src xf3pd xf3src xf3src xf3pd xf3src}] d:xf3pd]]] \
     [prow \
-        [list vin [concat d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]] \
-        [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
-        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
-    [nrow [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmn xsfn xskn \
-        | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhen d:xm2off]] \
+        [list vin [concat d:xhm3 xhm3 xhm4 xhm4 xhm3 d:xhm3]] \
+        [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]]] \
     [prow \
-        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xheu xsmp xsfp xsfh xskp xlhc xlop \
+        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xheu xsmp xlhc xlop \
             | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
         [list gh {xhfol}]] \
-    [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck xcf}]]] \
+    [prow [list vin [concat d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]]] \
+    [nrow [concat d:xf3da [mirror {xf3copy xf3db xf3da xf3copy xf3db xf3da xf3sink xf3sink xf3sink xf3sink}] d:xf3da]] \
+    [nrow [concat d:xm5 [mirror {xhm5 xnsd xhm5 xnsd xm5 xm5 xm5 xm5}] d:xm5 \
+        | d:xffd xffd xffpull xm2 d:xffd | xs3b xs3c xsfn xskn xripcas]] \
+    [prow \
+        [list vin [concat d:xf3pd [mirror {xf3src xf3pd xf3src xf3src xf3pd xf3src}] d:xf3pd \
+            | d:xm3 [repeat 2 xm3 xm4 xm4 xm3] d:xm3 | xsfp xsfh xskp]] \
+        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
+    [dict create kind cap regions [list [list vss {xcf}]]] \
+    [dict create kind res regions [list [list vss {xr2 xr3 d:xr3}]]] \
+    [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck}]]] \
     [dict create kind stack regions [list [list vss {xcm5 xcm6 xcm7 xcm8}]]]]
 
 set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim en}
