@@ -90,6 +90,7 @@ proc lay_row {row} {
         set x [expr {$x + 1.2}]
         foreach token $tokens {
             if {$token eq "|"} { set x [expr {$x + 1.5}]; continue }
+            if {[string is double -strict $token]} { set x [expr {$x + $token}]; continue }
             set dummy [string match d:* $token]
             set name [string range $token [expr {$dummy ? 2 : 0}] end]
             if {$kind eq "res"} {
@@ -323,21 +324,21 @@ set rows [list \
         [list gh {xhfol}]] \
     [prow [list vin [concat d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]]] \
     [nrow [concat d:xf3da [mirror {xf3copy xf3db xf3da xf3copy xf3db xf3da xf3sink xf3sink xf3sink xf3sink}] d:xf3da]] \
-    [nrow [concat d:xm5 [mirror {xhm5 xnsd xhm5 xnsd xm5 xm5 xm5 xm5}] d:xm5 \
-        | d:xffd xffd xffpull xm2 d:xffd | xs3b xs3c xsfn xskn xripcas]] \
+    [nrow [concat d:xffd xffd xffpull xm2 d:xffd | xs3b xs3c xsfn xskn xripcas \
+        | d:xm5 [mirror {xhm5 xnsd xhm5 xnsd xm5 xm5 xm5 xm5}] d:xm5]] \
     [prow \
-        [list vin [concat d:xf3pd [mirror {xf3src xf3pd xf3src xf3src xf3pd xf3src}] d:xf3pd \
-            | d:xm3 [repeat 2 xm3 xm4 xm4 xm3] d:xm3 | xsfp xsfh xskp]] \
-        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
-    [dict create kind cap regions [list [list vss {xcf}]]] \
-    [dict create kind res regions [list [list vss {xr2 xr3 d:xr3}]]] \
+        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}] \
+        [list vin [concat xsfh xsfp xskp | d:xm3 [mirror {xm3 xm3 xm4 xm4}] d:xm3 \
+            | d:xf3pd [mirror {xf3pd xf3src xf3pd xf3src xf3src xf3src}] d:xf3pd]]] \
+    [dict create kind cap regions [list [list vss {7 xcf}]]] \
+    [dict create kind res regions [list [list vss {d:xr3 xr3 xr2}]]] \
     [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck}]]] \
     [dict create kind stack regions [list [list vss {xcm5 xcm6 xcm7 xcm8}]]]]
 
 set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim en}
 
 # the integrator and stage two nodes keep an empty track or column on each side
-set quiet {n1 out cmn}
+set quiet {n1 out cmn p3}
 
 load error_amp
 
@@ -368,12 +369,23 @@ proc group_nets {terms direction} {
     return $nets
 }
 
+# quiet nets take the tracks next to their own row, which keeps their stubs short
+proc quiet_first {nets} {
+    global quiet
+    set near {}
+    set far {}
+    foreach net $nets {
+        if {$net in $quiet} { lappend near $net } else { lappend far $net }
+    }
+    return [concat $near $far]
+}
+
 set count [llength $rows]
 set y 0.0
 set bases {}
 for {set r 0} {$r <= $count} {incr r} {
-    set lower [expr {$r > 0 ? [group_nets [lindex $rows_terms [expr {$r - 1}]] up] : {}}]
-    set upper [expr {$r < $count ? [group_nets [lindex $rows_terms $r] down] : {}}]
+    set lower [expr {$r > 0 ? [quiet_first [group_nets [lindex $rows_terms [expr {$r - 1}]] up]] : {}}]
+    set upper [expr {$r < $count ? [lreverse [quiet_first [lreverse [group_nets [lindex $rows_terms $r] down]]]] : {}}]
     set track_y [expr {$y + 0.8}]
     foreach direction {up down} nets [list $lower $upper] {
         foreach net $nets {
@@ -440,7 +452,17 @@ foreach key [dict keys $spans] {
     if {[llength $track_keys($net)] > 1 && $net ni $spine_nets} { lappend spine_nets $net }
 }
 
+# spines keep clear of the capacitors' metal4 plates
 set columns {}
+for {set r 0} {$r < $count} {incr r} {
+    set base [lindex $bases $r]
+    foreach unit [lindex $rows_units $r] {
+        lassign $unit kind name w cx
+        if {$kind ni {cap stack}} continue
+        set cy [expr {$base + 3.5 + $w / 2.0 + 0.2}]
+        lappend columns [list $cx [expr {$w + 2.0}] $base [expr {$cy + $w / 2.0 + 0.2}] [lindex [dict get $device($name) nets] 0]]
+    }
+}
 foreach net $spine_nets {
     set width [expr {$net in {vss vin} ? 1.2 : 0.6}]
     set y1 [expr {[tcl::mathfunc::min {*}$net_y($net)] - 0.5}]
