@@ -93,7 +93,8 @@ proc lay_row {row} {
             if {[string is double -strict $token]} { set x [expr {$x + $token}]; continue }
             set dummy [string match d:* $token]
             set name [string range $token [expr {$dummy ? 2 : 0}] end]
-            if {$kind eq "res"} {
+            set model [dict get $device($name) model]
+            if {[string match *res_* $model]} {
                 set lengths [expr {$dummy ? 27 : [segments $name]}]
                 foreach length $lengths {
                     lappend units [list res $name $length [expr {$x + 0.635}] $dummy $rail]
@@ -103,10 +104,10 @@ proc lay_row {row} {
                 set x [expr {$x + 1.0}]
                 continue
             }
-            if {$kind in {cap stack}} {
+            if {[string match *cap_mim* $model]} {
                 set w [dict get $device($name) w]
                 set half [expr {$w / 2.0 + 0.93}]
-                lappend units [list $kind $name $w [expr {$x + $half}]]
+                lappend units [list [expr {$kind eq "stack" ? "stack" : "cap"}] $name $w [expr {$x + $half}]]
                 set x [expr {$x + 2 * $half + 2.0}]
                 set height [expr {max($height, $w + 4.2)}]
                 continue
@@ -330,8 +331,7 @@ set rows [list \
         [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}] \
         [list vin [concat xsfh xsfp xskp | d:xm3 [mirror {xm3 xm3 xm4 xm4}] d:xm3 \
             | d:xf3pd [mirror {xf3pd xf3src xf3pd xf3src xf3src xf3src}] d:xf3pd]]] \
-    [dict create kind cap regions [list [list vss {7 xcf}]]] \
-    [dict create kind res regions [list [list vss {d:xr3 xr3 xr2}]]] \
+    [dict create kind res regions [list [list vss {xcf xr3 xr2 d:xr2}]]] \
     [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck}]]] \
     [dict create kind stack regions [list [list vss {xcm5 xcm6 xcm7 xcm8}]]]]
 
