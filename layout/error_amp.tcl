@@ -90,9 +90,9 @@ proc lay_row {row} {
         set x [expr {$x + 1.2}]
         foreach token $tokens {
             if {$token eq "|"} { set x [expr {$x + 1.5}]; continue }
-            if {[string is double -strict $token]} { set x [expr {$x + $token}]; continue }
             set dummy [string match d:* $token]
             set name [string range $token [expr {$dummy ? 2 : 0}] end]
+            # a unit's kind follows its model, so a resistor row may also hold a capacitor
             set model [dict get $device($name) model]
             if {[string match *res_* $model]} {
                 set lengths [expr {$dummy ? 27 : [segments $name]}]
@@ -300,6 +300,8 @@ foreach name $units_top {
 proc nrow {tokens} { return [dict create kind n regions [list [list vss $tokens]]] }
 proc prow {args} { return [dict create kind p regions $args] }
 
+# stage two, FF3 and the C_F path take the rows under the Miller capacitor, so that out, n3 and cfn
+# stay within a few channels, and C_F shares the top resistor row with r2 and r3
 set rows [list \
     [dict create kind res regions [list [list vss {d:xripres xripres xhrs d:xhrs}]]] \
     [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap | xripsink xlhn]] \
@@ -337,7 +339,7 @@ set rows [list \
 
 set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim en}
 
-# the integrator and stage two nodes keep an empty track or column on each side
+# the integrator, stage two and FF3 source mirror nodes keep an empty track or column on each side
 set quiet {n1 out cmn p3}
 
 load error_amp
