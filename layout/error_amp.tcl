@@ -92,7 +92,9 @@ proc lay_row {row} {
             if {$token eq "|"} { set x [expr {$x + 1.5}]; continue }
             set dummy [string match d:* $token]
             set name [string range $token [expr {$dummy ? 2 : 0}] end]
-            if {$kind eq "res"} {
+            # a unit's kind follows its model, so a resistor row may also hold a capacitor
+            set model [dict get $device($name) model]
+            if {[string match *res_* $model]} {
                 set lengths [expr {$dummy ? 27 : [segments $name]}]
                 foreach length $lengths {
                     lappend units [list res $name $length [expr {$x + 0.635}] $dummy $rail]
@@ -102,10 +104,10 @@ proc lay_row {row} {
                 set x [expr {$x + 1.0}]
                 continue
             }
-            if {$kind in {cap stack}} {
+            if {[string match *cap_mim* $model]} {
                 set w [dict get $device($name) w]
                 set half [expr {$w / 2.0 + 0.93}]
-                lappend units [list $kind $name $w [expr {$x + $half}]]
+                lappend units [list [expr {$kind eq "stack" ? "stack" : "cap"}] $name $w [expr {$x + $half}]]
                 set x [expr {$x + 2 * $half + 2.0}]
                 set height [expr {max($height, $w + 4.2)}]
                 continue
@@ -298,41 +300,47 @@ foreach name $units_top {
 proc nrow {tokens} { return [dict create kind n regions [list [list vss $tokens]]] }
 proc prow {args} { return [dict create kind p regions $args] }
 
+# stage two, FF3 and the C_F path take the rows under the Miller capacitor, so that out, n3 and cfn
+# stay within a few channels, and C_F shares the top resistor row with r2 and r3
 set rows [list \
-    [dict create kind res regions [list [list vss {d:xripres xripres xhrs xr3 d:xr3}]]] \
+    [dict create kind res regions [list [list vss {d:xripres xripres xhrs d:xhrs}]]] \
     [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap | xripsink xlhn]] \
     [nrow [concat d:xripcap [repeat 4 xripcap] d:xripcap]] \
     [nrow [concat d:xloada [lrange $units_bottom 0 9] d:xloada]] \
     [nrow [concat d:xloada [lrange $units_top 0 9] d:xloada]] \
     [nrow [concat d:xloada [lrange $units_top 10 end] d:xloada]] \
     [nrow [concat d:xloada [lrange $units_bottom 10 end] d:xloada]] \
-    [nrow [concat d:xf3da [mirror {xf3sink xf3da xf3copy xf3db xf3sink xf3sink xf3db xf3copy xf3da xf3sink}] d:xf3da]] \
-    [nrow [concat d:xm5 [mirror {xm5 xhm5 xm5 xnsd xm5 xnsd xhm5 xm5}] d:xm5 \
-        | d:xnbd xnbd xb3d xphs xhdm xhdd d:xnbd | d:xffd xffd xffpull xm2 xhm2 d:xffd]] \
-    [dict create kind res regions [list [list vss {d:xhr2 xhr2 xr2 xrs xrcas d:xrcas}]]] \
+    [nrow [concat xcali xs1n xs2n xs3a xlhk xlon xhna xgaz xgbz xhs5 xphe xsmn \
+        | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xhds | d:xnbd xnbd xb3d xphs xhdm xhdd xhm2 d:xnbd \
+        | d:xm2off [repeat 4 xm2off] xhoff xhoff xhen d:xm2off]] \
+    [dict create kind res regions [list [list vss {d:xhr2 xhr2 xrs xrcas d:xrcas}]]] \
     [prow [list vin [concat d:xtail3 xtail3 xtail1 xtail3 xtailf xripdiode xripsrc xtail3 xtail1 xtail3 d:xtail3 \
         | d:xbias xbias xnbs xb3s xhpd xhpu d:xbias | d:xhpm [repeat 8 xhpm] d:xhpm | d:xnss xnss xnss d:xnss]]] \
     [prow [list vin [concat d:xn1d [repeat 2 xn1d xn1o xn1o xn1d] d:xn1d]]] \
     [prow [list vin [concat d:xn1d [repeat 2 xn1o xn1d xn1d xn1o] d:xn1d]]] \
-    [prow [list vin [concat d:xm3 [repeat 2 xm3 xm4 xm4 xm3] d:xm3 | d:xhm3 xhm3 xhm4 xhm4 xhm3 d:xhm3 \
-        | d:xf3pd [mirror {xf3src xf3pd xf3src xf3src xf3pd xf3src}] d:xf3pd]]] \
     [prow \
-        [list vin [concat d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]] \
-        [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]] \
-        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}]] \
-    [nrow [concat xcali xs1n xs2n xs3a xs3b xs3c xlhk xlon xhna xgaz xgbz xhs5 xphe xsmn xsfn xskn \
-        | xgan xgan xgbn xgbn | d:xcna xcna xcnb d:xcna | xripcas xhds | d:xm2off [repeat 4 xm2off] xhoff xhoff xhen d:xm2off]] \
+        [list vin [concat d:xhm3 xhm3 xhm4 xhm4 xhm3 d:xhm3]] \
+        [list tail1 [concat d:xinfb [repeat 2 xinfb xinref xinss xinss xinref xinfb] d:xinfb]]] \
     [prow \
-        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xheu xsmp xsfp xsfh xskp xlhc xlop \
+        [list vin [concat xcalp xs1p xs2p xhno xhpus xhgu xheu xsmp xlhc xlop \
             | xgap xgap xgbp xgbp | d:xhpc [repeat 4 xhpc] d:xhpc | xlhp]] \
         [list gh {xhfol}]] \
-    [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck xcf}]]] \
+    [prow [list vin [concat d:xf3fb [repeat 2 xf3fb xf3ref xf3ss xf3ss xf3ref xf3fb] d:xf3fb]]] \
+    [nrow [concat d:xf3da [mirror {xf3copy xf3db xf3da xf3copy xf3db xf3da xf3sink xf3sink xf3sink xf3sink}] d:xf3da]] \
+    [nrow [concat d:xffd xffd xffpull xm2 d:xffd | xs3b xs3c xsfn xskn xripcas \
+        | d:xm5 [mirror {xhm5 xnsd xhm5 xnsd xm5 xm5 xm5 xm5}] d:xm5]] \
+    [prow \
+        [list tailf {d:xffb xffb xfref xfss xfss xfref xffb d:xffb}] \
+        [list vin [concat xsfh xsfp xskp | d:xm3 [mirror {xm3 xm3 xm4 xm4}] d:xm3 \
+            | d:xf3pd [mirror {xf3pd xf3src xf3pd xf3src xf3src xf3src}] d:xf3pd]]] \
+    [dict create kind res regions [list [list vss {xcf xr3 xr2 d:xr2}]]] \
+    [dict create kind cap regions [list [list vss {xcm1 xcm2 xcm3 xcm4 xck}]]] \
     [dict create kind stack regions [list [list vss {xcm5 xcm6 xcm7 xcm8}]]]]
 
 set ports {vin vss ref ss fb vout out ibias trimp trimn cal ramp lim en}
 
-# the integrator and stage two nodes keep an empty track or column on each side
-set quiet {n1 out cmn}
+# the integrator, stage two and FF3 source mirror nodes keep an empty track or column on each side
+set quiet {n1 out cmn p3}
 
 load error_amp
 
@@ -363,12 +371,23 @@ proc group_nets {terms direction} {
     return $nets
 }
 
+# quiet nets take the tracks next to their own row, which keeps their stubs short
+proc quiet_first {nets} {
+    global quiet
+    set near {}
+    set far {}
+    foreach net $nets {
+        if {$net in $quiet} { lappend near $net } else { lappend far $net }
+    }
+    return [concat $near $far]
+}
+
 set count [llength $rows]
 set y 0.0
 set bases {}
 for {set r 0} {$r <= $count} {incr r} {
-    set lower [expr {$r > 0 ? [group_nets [lindex $rows_terms [expr {$r - 1}]] up] : {}}]
-    set upper [expr {$r < $count ? [group_nets [lindex $rows_terms $r] down] : {}}]
+    set lower [expr {$r > 0 ? [quiet_first [group_nets [lindex $rows_terms [expr {$r - 1}]] up]] : {}}]
+    set upper [expr {$r < $count ? [lreverse [quiet_first [lreverse [group_nets [lindex $rows_terms $r] down]]]] : {}}]
     set track_y [expr {$y + 0.8}]
     foreach direction {up down} nets [list $lower $upper] {
         foreach net $nets {
@@ -435,7 +454,17 @@ foreach key [dict keys $spans] {
     if {[llength $track_keys($net)] > 1 && $net ni $spine_nets} { lappend spine_nets $net }
 }
 
+# spines keep clear of the capacitors' metal4 plates
 set columns {}
+for {set r 0} {$r < $count} {incr r} {
+    set base [lindex $bases $r]
+    foreach unit [lindex $rows_units $r] {
+        lassign $unit kind name w cx
+        if {$kind ni {cap stack}} continue
+        set cy [expr {$base + 3.5 + $w / 2.0 + 0.2}]
+        lappend columns [list $cx [expr {$w + 2.0}] $base [expr {$cy + $w / 2.0 + 0.2}] [lindex [dict get $device($name) nets] 0]]
+    }
+}
 foreach net $spine_nets {
     set width [expr {$net in {vss vin} ? 1.2 : 0.6}]
     set y1 [expr {[tcl::mathfunc::min {*}$net_y($net)] - 0.5}]
