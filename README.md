@@ -30,59 +30,61 @@ The blocks, the loop and where the design departs from its plan are described in
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet), from the CI sign-off run of
-commit 97fca07 (`signoff run signoff/kalstart.toml` in `.ci/run` on a clean clone), and is the
-worst over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors
-high) and fast_hot (ff, 1.98 V, 85 C, low), over the temperatures and loads that a row names,
-and over eight mismatch samples at every corner where the row asks for them. The later commits
-change only the documents and the pending list.
+The error amplifier is drawn ([doc/layout.rst](doc/layout.rst)), DRC clean in the kit's
+KLayout deck and in Magic's rules, matched by LVS, and every bench of the regulator simulates it
+extracted from its layout (wiring capacitance only); every other block is simulated from its
+schematic. The figures come from the CI sign-off run of commit c023bf9 (`make test` in
+`.ci/run` on a clean clone), and each is the worst over the corners tt (1.8 V, 27 C), slow_cold
+(ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low), over
+the temperatures and loads that a row names, and over eight mismatch samples at every corner
+where the row asks for them. The later commits change only the documents and the pending list.
+Figures on the schematic alone, from the CI run of commit 97fca07, are given where they differ
+in status.
 
-| row | limit | worst | where | status |
+| row | limit | worst, amplifier extracted | where | status |
 |---|---|---|---|---|
-| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1199.5 mV | tt | met |
-| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1198.6 mV | fast_hot | met |
-| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V, eight samples at every corner | at most 15 mV | 9.2 mV | slow_cold, sample 2 | met |
-| the same, nominal devices | at most 15 mV | 1.9 mV | slow_cold | met |
-| enable to output within 1% | at most 120 us | 113.2 us | slow_cold | met |
-| load-step undershoot, 0.1 to 20 mA | at most 30 mV | 19.5 mV | slow_cold | met |
-| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 6.8 mV | fast_hot | met |
-| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 49.1 deg | fast_hot, 0.1 mA | met |
-| PSRR at 100 kHz and 20 mA | at least 30 dB | 40.8 dB | tt | met |
-| dropout at 20 mA, -20 and 85 C | at most 200 mV | 147.4 mV | slow_cold, -20 C | met |
-| current limit, -20 and 85 C, eight samples at every corner | 30 to 50 mA | 34.7 to 47.5 mA | slow_cold, 85 C, sample 1; fast_hot, -20 C, sample 6 | met |
-| the same, nominal devices | 30 to 50 mA | 36.1 to 42.9 mA | slow_cold, 85 C; fast_hot, -20 C | met |
-| quiescent current | at most 120 uA | 106.4 uA | tt | met |
-| limit loop phase margin | at least 45 deg | 52.7 deg | fast_hot | met |
-| local loops' phase margin | at least 45 deg | 50.8 deg | fast_hot | met |
+| output at 0.1 mA after wake-up, typical corner | 1185 to 1215 mV | 1199.7 mV | tt | met |
+| output at 0.1 mA after wake-up | 1185 to 1215 mV | 1199.1 mV | fast_hot | met |
+| output error after calibration, 0.1 and 20 mA, 1.62 to 1.98 V, eight samples at every corner | at most 15 mV | 8.3 mV | slow_cold, sample 2 | met |
+| the same, nominal devices | at most 15 mV | 2.1 mV | slow_cold | met |
+| enable to output within 1% | at most 120 us | 114.7 us | slow_cold | met |
+| load-step undershoot, 0.1 to 20 mA | at most 30 mV | 21.0 mV | slow_cold | met |
+| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 6.2 mV | fast_hot | met |
+| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 47.3 deg | tt, 20 mA | met |
+| PSRR at 100 kHz and 20 mA | at least 30 dB | 42.0 dB | tt | met |
+| dropout at 20 mA, -20 and 85 C | at most 200 mV | 163.1 mV | slow_cold, -20 C | met |
+| current limit, -20 and 85 C, eight samples at every corner | 30 to 50 mA | 35.2 to 45.4 mA | slow_cold, 85 C, sample 2; fast_hot, -20 C, sample 7 | met |
+| the same, nominal devices | 30 to 50 mA | 36.1 to 44.1 mA | slow_cold, 85 C; fast_hot, -20 C | met |
+| quiescent current | at most 120 uA | 106.5 uA | tt | met |
+| limit loop phase margin | at least 45 deg | 46.9 deg | fast_hot | met |
+| local loops' phase margin | at least 45 deg | 47.8 deg | fast_hot | met |
 | bias start-up during a 1 ms ramp | at least 0.1 uA | 1.47 uA | slow_cold | met |
 | shutdown current at 85 C (stretch) | at most 200 nA | 946 nA | fast_hot | missed |
-| line regulation at 20 mA (stretch) | at most 2 mV/V | 1.23 mV/V | fast_hot | met |
+| line regulation at 20 mA (stretch) | at most 2 mV/V | 1.28 mV/V | fast_hot | met |
+| error amplifier's offset at the middle code, eight samples at every corner (signoff/error_amp.toml) | -16 to 16 mV | -3.2 to 6.1 mV, extracted | tt, sample 3; slow_cold, sample 6 | met |
 
 The behavioural model's agreement and the logic's bench, reset test and flow are not built, so
-their rows are not measured. The project adds rows of its own for the design review. Met: the
-logic's code against the DC search (0 codes) and a warm re-enable's code (0 codes from the
-first, in every sample at every corner), the codes' distance from the ends of the range (at
-least 19), the error after a warm re-enable (8.3 mV in tt sample 1, 4.5 mV on nominal devices)
-and its time back to 1% (0 us, it never leaves the band), the wake-up's settledness (0.36 mV
-over the last 10 us of a hold) and time points (15,818 at most), the peak supply current from EN
-(20.2 mA, and 19.0 mA at fast_hot with VIN at 1.62 V) and after a warm re-enable (0.4 mA), the
-largest output slope of the wake-up (18.8 mV/us, 18.6 mV/us at fast_hot and 1.62 V), the second
-load step (12.7 mV), ringing (below 0.001 mV), the current after a 5 ohm short at -20 and 85 C
-(42.6 mA), bias_ok at VIN 1.39 V, the error after the mode changes (2.8 mV) and after a
-brownout (2.8 mV), the overshoot after an overload release (18.3 mV), the codes after a power-up
-with EN high on 10 us, 100 us, 300 us and 1 ms ramps (at most 1 code), the time to 1% after the
-mode changes (111.8 us at slow_cold, the brownout and the slow power-up timed from bias_ok
-rising) and after the slow power-ups (109.2 us), the peak supply current and largest output
-slope from each EN or bias_ok rise to ready in the mode changes (20.9 mA above the load and
-19.0 mV/us at fast_hot) and in the power-ups on 300 us and 1 ms supply ramps (19.4 mA and
-18.7 mV/us), CAL_DONE after every mode change, bias_ok on power-up ramps (first high at 1.50 to
-1.54 V, one edge) and its thresholds (1.49 to 1.50 V rising, 1.29 to 1.30 V falling), the bias
-current (1.47 to 2.68 uA), the operating points of the quiescent-current, PSRR and local-loop
-benches, the dropout pull-down's current in regulation at -20 and 85 C (5 nA), the trim range
-on eight samples, and the comparator's decisions at 1 mV and at a 1.34 V supply (54 ns). Missed:
-the settledness after the mode changes (0.64 mV over 10 us against 0.5 mV after the overload
-release at fast_hot, and 0.56 mV at slow_cold). It stands in `signoff/pending` with its figure
-and cause, and the failure notes and the design review record what was tried.
+their rows are not measured. The project adds rows of its own for the design review. Met with
+the amplifier extracted: the logic's code against the DC search (0 codes) and a warm
+re-enable's code (at most 1 code from the first over the samples), the codes' distance from the
+ends of the range (at least 24), the wake-up's settledness (0.34 mV over the last 10 us of a
+hold) and time points (15,827 at most), the peak supply current from EN at fast_hot and 1.62 V
+(18.8 mA) and after a warm re-enable (0.5 mA), the largest output slope of the wake-up
+(19.4 mV/us), the second load step (14.6 mV), ringing (below 0.001 mV), the current after a
+5 ohm short at -20 and 85 C (42.6 mA), bias_ok at VIN 1.39 V, the error after the mode changes
+(3.4 mV) and after a brownout (3.4 mV), the overshoot after an overload release (18.6 mV), the
+codes after the power-ups with EN high, the time to 1% after the mode changes (113.4 us) and
+after the slow power-ups (110.8 us), the peak supply current and slope of the power-ups on slow
+supply ramps (20.4 mA, 19.0 mV/us) and the slope of the mode changes (19.3 mV/us), CAL_DONE
+after every mode change, bias_ok's thresholds and edges, the bias current (1.47 to 2.68 uA), the
+benches' operating points, the dropout pull-down's current in regulation (5 nA), the trim range
+on eight samples, and the comparator's decisions (54 ns at a 1.34 V supply). Missed with the
+amplifier extracted, and met on the schematic: the peak supply current from EN (22.1 mA at
+slow_cold against 21 mA), the peak current of the mode changes (23.8 mA above the load at tt)
+and the error after a warm re-enable in four fast_hot samples (up to 50.2 mV against 15 mV).
+Missed on both: the settledness after the mode changes (0.60 mV extracted and 0.64 mV on the
+schematic against 0.5 mV, after the overload release at fast_hot). Every miss stands in
+`signoff/pending` with its figures.
 
 ## Commands
 
@@ -97,11 +99,19 @@ make wake
 It draws the plot from every run that completes, and then exits with an error if one of the
 wake-up's rows misses at tt; none does at this commit.
 
-The tests, the measurement code's unit tests and then the whole sign-off run:
+The tests: the measurement code's unit tests, the amplifier's layout, and then both sign-off
+runs, the regulator's (signoff/kalstart.toml) and the drawn error amplifier's
+(signoff/error_amp.toml: DRC, LVS, extraction, its offset bench and its layout fault):
 
 ```
 make test
 ```
+
+`make layout` alone draws the error amplifier from `layout/error_amp.tcl` into
+`build/gds/error_amp.gds`, and `make amp-signoff` runs the amplifier's sign-off alone. The
+layout plot [doc/error_amp_layout.png](doc/error_amp_layout.png) is generated from that GDS by
+`layout/plot.py` (run it with the Python that has the klayout module), and the layout is
+described in [doc/layout.rst](doc/layout.rst).
 
 Two longer runs stay outside CI and leave their printouts in `build/records`:
 `make crossings` (each block's short bench at the crossings of process, supply, temperature and
@@ -109,17 +119,20 @@ passives) and `make loop-table` (the loop table of the design description). Thei
 recorded in [doc/design.rst](doc/design.rst).
 
 Both install the Python packages of `requirements.txt` and build the logic for d_cosim first.
-They need ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and the
-sign-off command `signoff`, which this project does not contain and which must be installed on
+They need ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit
+under `$PDK_ROOT` and the sign-off command `signoff`, which this project does not contain and which must be installed on
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on a clean clone of commit 97fca07 with an empty HOME, on this machine's
-8 cores, took 22.9 minutes of wall time and 154 CPU minutes (152 user, 2 system) while layout
-work on two cores shared the machine, and its sign-off run ends with `SIGNOFF OPEN`. The run of
-the commit before, 51b3a30, alone on the machine, took 18.5 minutes and 139 CPU minutes.
-One wake-up run takes 1.6 to 2.4 CPU minutes and 15,400 to 16,400 time points,
-a modes run 4.0 to 4.3 and a run of the slow power-ups 2.6 to 3.4 CPU minutes.
+One run of `.ci/run` on a clean clone of commit c023bf9 with an empty HOME, on this machine's
+8 cores and with nothing else running, took 27.7 minutes of wall time and 212 CPU minutes (210
+user, 2 system); the regulator's sign-off run ends with `SIGNOFF FAIL` there, before the misses
+of the extracted amplifier stood in the pending list, and the amplifier's with `SIGNOFF PASS`.
+The extracted amplifier slows the transient runs: a wake-up at tt took 143 s of simulation
+against 91 s on the schematic, a modes run 336 s against 224 s, in these two CI runs; 212 CPU
+minutes is 106 minutes on two cores.
+On the schematic one wake-up run takes 1.6 to 2.4 CPU minutes and 15,400 to 16,400 time
+points, a modes run 4.0 to 4.3 and a run of the slow power-ups 2.6 to 3.4 CPU minutes.
 
 ## Files
 
@@ -127,7 +140,8 @@ a modes run 4.0 to 4.3 and a run of the slow power-ups 2.6 to 3.4 CPU minutes.
 |---|---|
 | spice/ | one block a file, and `kalstart_core.spice`, which wires them with kit buffers at the logic boundary |
 | rtl/ | `kalstart_ctrl.sv`, the calibration logic |
+| layout/ | the error amplifier's layout script and the script of its plot |
 | benches/ | the ngspice decks, the board fixture, the d_cosim wrapper and the measurement scripts |
-| signoff/ | `kalstart.toml`, the copy of the locked limits, and the pending list |
+| signoff/ | `kalstart.toml`, `error_amp.toml`, the copy of the locked limits, and the pending list |
 | doc/ | design description, design review, failure notes and plots |
-| tests/ | tests of the measurement code, `cases/` and the planted fault in `faults/` |
+| tests/ | tests of the measurement code, `cases/` and the planted faults in `faults/` |
