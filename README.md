@@ -124,10 +124,12 @@ under `$PDK_ROOT` and the sign-off command `signoff`, which this project does no
 the machine. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. While items stand in [signoff/pending](signoff/pending) the run ends with `SIGNOFF OPEN`.
 
-One run of `.ci/run` on a clean clone of commit c023bf9 with an empty HOME, on this machine's
-8 cores and with nothing else running, took 27.7 minutes of wall time and 212 CPU minutes (210
-user, 2 system); the regulator's sign-off run ends with `SIGNOFF FAIL` there, before the misses
-of the extracted amplifier stood in the pending list, and the amplifier's with `SIGNOFF PASS`.
+One run of `.ci/run` on a clean clone of commit ad38aec with an empty HOME, on this machine's
+8 cores and with nothing else running, took 25.2 minutes of wall time and 193 CPU minutes (191
+user, 2 system), with the same figures as the run of c023bf9. The regulator's sign-off run ends
+with `SIGNOFF OPEN` and the amplifier's with `SIGNOFF PASS`. The run of c023bf9 took 27.7
+minutes and 212 CPU minutes, and ended with `SIGNOFF FAIL` before the misses of the extracted
+amplifier stood in the pending list.
 The extracted amplifier slows the transient runs: a wake-up at tt took 143 s of simulation
 against 91 s on the schematic, a modes run 336 s against 224 s, in these two CI runs; 212 CPU
 minutes is 106 minutes on two cores.
