@@ -131,8 +131,8 @@ with `SIGNOFF OPEN` and the amplifier's with `SIGNOFF PASS`. The run of c023bf9 
 minutes and 212 CPU minutes, and ended with `SIGNOFF FAIL` before the misses of the extracted
 amplifier stood in the pending list.
 The extracted amplifier slows the transient runs: a wake-up at tt took 143 s of simulation
-against 91 s on the schematic, a modes run 336 s against 224 s, in these two CI runs; 212 CPU
-minutes is 106 minutes on two cores.
+against 91 s on the schematic, a modes run 336 s against 224 s; the 193 CPU minutes of the
+last run are about 97 minutes on two cores.
 On the schematic one wake-up run takes 1.6 to 2.4 CPU minutes and 15,400 to 16,400 time
 points, a modes run 4.0 to 4.3 and a run of the slow power-ups 2.6 to 3.4 CPU minutes.
 
