@@ -194,13 +194,13 @@ The output error is held to 15 mV. The contributions below are at VOUT.
 Every sample together is judged by ``output_accuracy`` on eight samples at every corner.
 
 The amplifier's own bench (``amp_offset`` in signoff/error_amp.toml) balances N2 at VREF in
-regulation with the trim at its middle code. Extracted from the layout, the raw offset is -3.2
-to 6.1 mV over eight samples at every corner, inside the trim's reach of -16.8 to 17.2 mV at
-slow_cold. On the schematic the gain from fb to N2 there is 73, 83 and 55 dB at tt, slow_cold
-and fast_hot, and at fast_hot it falls from 57.8 dB with N2 at 1.4 V to 48.8 dB at 0.2 V. The
-plan's 60 dB is the gain in calibration. In regulation the lower gain at fast_hot moves the input
-about 1 mV between N2 at VREF and N2 at its 20 mA level, about 2 mV at VOUT, which the rows of
-``output_accuracy`` include.
+regulation with the trim at its middle code. Extracted from the layout, in the CI run of c023bf9,
+the raw offset is -3.2 to 6.1 mV over eight samples at every corner, inside the trim's reach of
+-16.8 to 17.2 mV at slow_cold. On the schematic, in single-corner runs of that bench while
+designing, the gain from fb to N2 there is 73, 83 and 55 dB at tt, slow_cold and fast_hot, and at
+fast_hot it falls from 57.8 dB with N2 at 1.4 V to 48.8 dB at 0.2 V. The plan's 60 dB is the gain
+in calibration. In regulation the lower gain at fast_hot moves the input about 1 mV between N2 at
+VREF and N2 at its 20 mA level, about 2 mV at VOUT, which the rows of ``output_accuracy`` include.
 
 Crossings
 ---------

@@ -524,20 +524,21 @@ LVS refused the schematic's estimated wire loads
    wiring from the extracted layout instead, which puts 96 fF on out and 41 fF on n1.
 
 The first floorplan cost ten degrees of margin at 20 mA
-   The output block stood in the middle of the stack, so out, n3 and the C_F node ran over most
-   of the cell's height (170, 97 and 49 fF extracted) and the loop's margin at 20 mA fell from
-   54.8 to 44.6 degrees at tt, 42.9 at tt and -20 C, and 44.6 at slow_cold and 85 C (loop bench,
-   extracted layout). The same 170 fF on out and 67 fF on n1 lumped into the schematic left
-   50.3 degrees, and a C_F of 10 by 10 um in place of 7 by 7 um made the extracted case worse
-   (43.2 degrees), so the wiring on the C_F path and on out was the cause. Stage two, FF3 and the
-   C_F path now share the rows under C_M, and the margin reads 45.4 to 53.3 degrees at 20 mA over
-   the corners and both temperatures. Of that, about 0.7 degrees at tt and -20 C comes from a
-   2.8 fF coupling between fbg and the C_F node that the new floorplan made.
+   The output block stood in the middle of the stack, so out, n3 and the C_F node ran over most of
+   the cell's height (170, 97 and 49 fF extracted) and the loop's margin at 20 mA fell from 54.8
+   to 44.6 degrees at tt, 42.9 at tt and -20 C, and 44.6 at slow_cold and 85 C (loop bench,
+   extracted layout). The same 170 fF on out and 67 fF on n1 lumped into the schematic left 50.3
+   degrees, and a C_F of 10 by 10 um in place of 7 by 7 um made the extracted case worse (43.2
+   degrees), so the wiring on the C_F path and on out was the cause. Stage two, FF3 and the C_F
+   path now share the rows under C_M, and the margin reads 45.4 to 53.3 degrees at 20 mA over the
+   corners and both temperatures in loop bench runs while drawing, and 47.3 degrees at worst in
+   the CI run of c023bf9 (extracted). Of that, about 0.7 degrees at tt and -20 C comes from a 2.8
+   fF coupling between fbg and the C_F node that the new floorplan made.
 
 Three rows missed with the amplifier extracted
-   With the amplifier extracted from the present layout, the sign-off run missed the peak supply
-   current from EN (22.1 mA at slow_cold against 21 mA, 20.2 mA on the schematic), the peak
-   current of the mode changes (23.8 mA above the load at tt, 20.9 mA on the schematic) and the
-   error after a warm re-enable in four of the eight fast_hot samples (36.6 to 50.2 mV against
-   15 mV, 8.3 mV worst on the schematic). Their cause has not been analysed yet, and they stand
-   in the pending list with both figures.
+   With the amplifier extracted from the present layout, the CI sign-off run of c023bf9 missed the
+   peak supply current from EN (22.1 mA at slow_cold against 21 mA, 20.2 mA on the schematic in
+   the CI run of 97fca07), the peak current of the mode changes (23.8 mA above the load at tt,
+   20.9 mA on the schematic) and the error after a warm re-enable in four of the eight fast_hot
+   samples (36.6 to 50.2 mV against 15 mV, 8.3 mV worst on the schematic). Their cause has not
+   been analysed yet, and they stand in the pending list with both figures.

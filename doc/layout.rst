@@ -72,15 +72,17 @@ the row names its letters.
      - two rows of four, each upper unit joined plate to plate to the one below
      - 10 pF in kit units
 
-The output block was first drawn in the middle of the stack, and its nets ran over most of
-the cell's height: extracted, out carried 170 fF, n3 97 fF and the C_F node 49 fF, against the
-30 fF and 20 fF that the schematic estimated for out and n1, and the loop's margin at 20 mA fell
-from 54.8 to 44.6 degrees at tt. Stage two, FF3 and the C_F path now share the rows under C_M,
+The output block was first drawn in the middle of the stack, and its nets ran over most of the
+cell's height: extracted, out carried 170 fF, n3 97 fF and the C_F node 49 fF, against the 30 fF
+and 20 fF that the schematic estimated for out and n1, and the loop's margin at 20 mA fell from
+54.8 degrees on the schematic (CI run of 97fca07) to 44.6 degrees extracted at tt (CI run of
+705c501, the first floorplan). Stage two, FF3 and the C_F path now share the rows under C_M,
 with their output units in the middle of each array and C_F in the resistor row beside r2 and
-r3. Extracted from this layout, out carries 96 fF, n3 34 fF, the C_F node 23 fF, n1 41 fF, f3a
-106 fF and f3b 98 fF. Adding 20 fF to one net at a time at tt and -20 C moves the 20 mA margin
-by 0.55 degrees on out or on the C_F node and by under 0.06 degrees on n3, n1, p2, p3, f3a and
-the stage-two source. The floorplan also couples fbg to the C_F node by 2.8 fF (0.08 fF before),
+r3. Extracted from this layout (the sign-off's extraction), out carries 96 fF, n3 34 fF, the C_F
+node 23 fF, n1 41 fF, f3a 106 fF and f3b 98 fF. In loop bench runs on the extracted netlist
+while drawing, adding 20 fF to one net at a time at tt and -20 C moves the 20 mA margin by 0.55
+degrees on out or on the C_F node and by under 0.06 degrees on n3, n1, p2, p3, f3a and the
+stage-two source. The floorplan also couples fbg to the C_F node by 2.8 fF (0.08 fF before),
 which adds about 0.7 degrees at tt and -20 C: without it the margin there reads 44.7 degrees.
 The matching cost of the output block is that xf3da stands further from the sink units than
 before, so a linear gradient still cancels but a curved one less well.
