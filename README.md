@@ -49,19 +49,22 @@ in status.
 | the same, nominal devices | at most 15 mV | 2.1 mV | slow_cold | met |
 | enable to output within 1% | at most 120 us | 114.7 us | slow_cold | met |
 | load-step undershoot, 0.1 to 20 mA | at most 30 mV | 21.0 mV | slow_cold | met |
-| load-step overshoot, 20 to 0.1 mA | at most 30 mV | 6.2 mV | fast_hot | met |
-| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 47.3 deg | tt, 20 mA | met |
+| load-step overshoot, 20 to 0.1 mA, read in the 20 us after the release | at most 30 mV | 6.2 mV | fast_hot | met |
+| phase margin at 0.1, 1 and 20 mA | at least 45 deg | 47.3 deg | tt, 20 mA | met at tt, slow_cold and fast_hot; missed at 20 mA with VIN at 1.98 V and -20 C, with slow and with typical devices |
 | PSRR at 100 kHz and 20 mA | at least 30 dB | 42.0 dB | tt | met |
 | dropout at 20 mA, -20 and 85 C | at most 200 mV | 163.1 mV | slow_cold, -20 C | met |
 | current limit, -20 and 85 C, eight samples at every corner | 30 to 50 mA | 35.2 to 45.4 mA | slow_cold, 85 C, sample 2; fast_hot, -20 C, sample 7 | met |
 | the same, nominal devices | 30 to 50 mA | 36.1 to 44.1 mA | slow_cold, 85 C; fast_hot, -20 C | met |
 | quiescent current | at most 120 uA | 106.5 uA | tt | met |
-| limit loop phase margin | at least 45 deg | 46.9 deg | fast_hot | met |
-| local loops' phase margin | at least 45 deg | 47.8 deg | fast_hot | met |
+| limit loop phase margin | at least 45 deg | 46.9 deg | fast_hot | met with a 15 ohm load; missed in a 5 ohm short at every corner |
+| local loops' phase margin | at least 45 deg | 47.8 deg | fast_hot | met at 20 mA; the sense equaliser misses at 0.1 mA at fast_hot |
 | bias start-up during a 1 ms ramp | at least 0.1 uA | 1.47 uA | slow_cold | met |
 | shutdown current at 85 C (stretch) | at most 200 nA | 946 nA | fast_hot | missed |
 | line regulation at 20 mA (stretch) | at most 2 mV/V | 1.28 mV/V | fast_hot | met |
 | error amplifier's offset at the middle code, eight samples at every corner (signoff/error_amp.toml) | -16 to 16 mV | -3.2 to 6.1 mV, extracted | tt, sample 3; slow_cold, sample 6 | met |
+
+The load-step overshoot is the highest output in the 20 us after the release. At 0.1 mA the
+output is still rising then and peaks about 30 us after the release, and that peak is not read.
 
 The behavioural model's agreement and the logic's bench, reset test and flow are not built, so
 their rows are not measured. The project adds rows of its own for the design review. Met with
