@@ -1,5 +1,5 @@
 * kalstart current limit: a resistive load swept into the limit, the limit loop's margin
-* at half vout, and a hard short
+* at half vout and in a 5 ohm short, and a hard short
 
 .param sweep=0 tramp=1000u gstart=0 short=0
 .param vfb=0 ifb=0 vgt=0 igt=0
@@ -79,5 +79,22 @@ alterparam igt = 1
 reset
 ac dec 20 10 100meg
 wrdata loop_gt_i.txt v(gtd) v(gtp) i(vpgt)
+
+* 5 ohm holds vout near 0.2 V, where the low-voltage sink carries the replica's current
+alterparam igt = 0
+alterparam gstart = 0.2
+reset
+op
+let short_vout_V = v(vout)
+print short_vout_V
+alterparam vgt = 1
+reset
+ac dec 20 10 100meg
+wrdata loop_short_v.txt v(gtd) v(gtp) i(vpgt)
+alterparam vgt = 0
+alterparam igt = 1
+reset
+ac dec 20 10 100meg
+wrdata loop_short_i.txt v(gtd) v(gtp) i(vpgt)
 .endc
 .end

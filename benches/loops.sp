@@ -1,7 +1,7 @@
 * kalstart local loops: the limiter's sense equaliser and the soft-start current loop at 20 ma,
-* and its low-voltage sink in a 5 ohm short
+* the sense equaliser again at 0.1 ma, and the low-voltage sink in a 5 ohm short
 
-.param vcg=0 icg=0 vsg=0 isg=0 vlg=0 ilg=0 gshort=0
+.param vcg=0 icg=0 vsg=0 isg=0 vlg=0 ilg=0 gshort=0 rl=60
 .include board.spice
 .include pins.spice
 .include probe_core.spice
@@ -11,7 +11,7 @@ vsupply vsup 0 {vdd}
 vrefsrc vrefs 0 0.6
 xdut vin 0 vout vref en cal strobe ss_rst d5 d4 d3 d2 d1 d0 bias_ok cmp
 + cgd cgp sgd sgp lgd lgp probe_limiter
-rload vout 0 60
+rload vout 0 {rl}
 vgshort gshort 0 dc {gshort}
 bshort vout 0 i = v(vout) * v(gshort)
 
@@ -45,7 +45,26 @@ reset
 ac dec 20 100 1g
 wrdata loop_sense_i.txt v(cgd) v(cgp) i(vpcg)
 
+* at 0.1 ma the replica carries about 1 ua
 alterparam icg = 0
+alterparam rl = 12k
+reset
+op
+let light_iload_mA = v(vout) / 12
+let light_sense_offset_mV = 1000 * abs(v(xdut.xcore.sense) - v(vout))
+print light_iload_mA light_sense_offset_mV
+alterparam vcg = 1
+reset
+ac dec 20 100 1g
+wrdata loop_light_v.txt v(cgd) v(cgp) i(vpcg)
+alterparam vcg = 0
+alterparam icg = 1
+reset
+ac dec 20 100 1g
+wrdata loop_light_i.txt v(cgd) v(cgp) i(vpcg)
+
+alterparam icg = 0
+alterparam rl = 60
 alterparam vsg = 1
 reset
 ac dec 20 100 1g
