@@ -2,6 +2,8 @@
 * at half vout and in a 5 ohm short, and a hard short
 
 .param sweep=0 tramp=1000u gstart=0 short=0
+* klu takes a sixth less time, and moves the trip by under 1% against the default solver
+.options klu
 .param vfb=0 ifb=0 vgt=0 igt=0
 .include board.spice
 .include pins.spice

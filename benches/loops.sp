@@ -2,6 +2,8 @@
 * the sense equaliser again at 0.1 ma, and the low-voltage sink in a 5 ohm short
 
 .param vcg=0 icg=0 vsg=0 isg=0 vlg=0 ilg=0 gshort=0 rl=60
+* klu gives the same margins as the default solver in less time
+.options klu
 .include board.spice
 .include pins.spice
 .include probe_core.spice

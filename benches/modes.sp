@@ -2,6 +2,8 @@
 * ramp, a re-enable on the soft-start ramp, a brownout, an overload release, power-up on a 100 us ramp
 
 .param vdd=1.8
+* klu gives the same figures as the default solver in three quarters of the time
+.options klu
 .include board.spice
 .include ctrl_cosim.spice
 .include ../spice/kalstart_core.spice

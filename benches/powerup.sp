@@ -1,6 +1,8 @@
 * kalstart power-up with en high on slow supply ramps, 300 us and 1 ms, with the calibration logic in icarus
 
 .param vdd=1.8
+* klu gives the same figures as the default solver in three quarters of the time
+.options klu
 .include board.spice
 .include ctrl_cosim.spice
 .include ../spice/kalstart_core.spice

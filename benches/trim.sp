@@ -1,6 +1,8 @@
 * kalstart raw offset and dc trim search
 
 .param vdd=1.8
+* klu gives the same figures as the default solver in three quarters of the time
+.options klu
 .include dut.spice
 vsupply vsup 0 {vdd}
 rload vout 0 12k

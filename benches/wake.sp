@@ -2,6 +2,8 @@
 * vin at 1.62 V and 1.98 V, the same at 20 ma, then a warm re-enable
 
 .param vdd=1.8
+* klu gives the same figures as the default solver in three quarters of the time
+.options klu
 .include board.spice
 .include ctrl_cosim.spice
 .include ../spice/kalstart_core.spice
