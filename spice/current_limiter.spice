@@ -44,8 +44,11 @@ xcdnd cdown cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcdno cgate cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.2 pF sets the dominant pole of the equaliser loop, 69 to 76 deg at 6 to 11 MHz with 20 mA
-xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.3 pF sets the dominant pole of the equaliser loop, 75 to 80 deg at 4.4 to 8.1 MHz with 20 mA.
+* At 0.1 mA the cascode runs on about 1 uA in weak inversion, and its 22 to 29 uS against about
+* 0.3 pF on sense leave a pole near 13 MHz at fast_hot, so the loop is kept below it (57 to 69 deg
+* at 4.5 to 7.5 MHz); 0.2 pF crossed at 8.9 MHz with 43 deg there.
+xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * 160/0.35 lvt so that sense follows vout down to about 0.63 V in an overload; the low-voltage
 * sink below takes sense further down
 xcasc sense_c cgate_casc sense sense sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
@@ -71,17 +74,17 @@ xlvpd lgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 51 to 67 deg at 4 to 7 MHz in a 5 ohm short. The limit amplifier sets the loop's dominant pole
-* through the copy, so a larger capacitor costs margin (20 by 20 um gave 46 deg at ff -20C, 1.98 V).
-xlvc lgate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* The same unit fingers as the cascode's mirror, the two outputs summed into rpmir. Seven fingers
-* to sixty, not six: the cascaded copy runs at the sink's own vds and reads the short exactly,
-* while the trip path reads up to 15% high at 1.98 V, so ten to one gave 1.17 times the trip in a
-* 5 ohm short at ff -20C.
-xsnlow sense lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60
-+ ad=43.5 as=44.95 pd=317.4 ps=327.98
-xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=35 l=1 nf=7
-+ ad=5.8 as=5.8 pd=42.32 ps=42.32
+* lgate has no capacitor, and the sink and its copy use 2.5/0.5 um fingers, because their gates
+* set the sink loop's speed. With the mirror's 5/1 um fingers they put 1.7 pF on lgate, the sink
+* loop crossed near 5 MHz inside the limit loop, and a 5 ohm short cost the limit loop 14 deg at
+* fast_hot. With 0.4 pF the sink loop crosses at 12 to 16 MHz. The copy's output joins the
+* mirror's in rpmir. Seven fingers to sixty, not six: the cascaded copy reads the sink's current
+* within 4%, while the trip path reads up to 15% high at 1.98 V, so ten to one gave 1.17 times
+* the trip in a 5 ohm short at ff -20C.
+xsnlow sense lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=60
++ ad=21.75 as=22.475 pd=184.8 ps=190.96
+xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=17.5 l=0.5 nf=7
++ ad=2.9 as=2.9 pd=24.64 ps=24.64
 * copy cascode
 * Without it the copy follows rpmir, and so vin, through its 8 uS of gds. In a short the supply's
 * resistance then closes a positive loop through the limit amplifier (gate up, less current, vin
@@ -109,15 +112,18 @@ xrpout rlim rpmir vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * limit resistor
-* about 14 kohm, N 100 and the 10:1 mirror give a trip of 35 to 43 mA over the corners at -20 and
-* 85 C, 39 mA at tt; a 5 ohm short draws 0.86 to 0.99 times the trip on nominal devices
+* about 14 kohm, N 100 and the 10:1 mirror give a trip of 36 to 43 mA over the corners at -20 and
+* 85 C, 39 mA at tt; a 5 ohm short draws 0.86 to 1.00 times the trip on nominal devices
 xrlimtop rlim rtap vss sky130_fd_pr__res_high_po_0p35 l=4.87
 xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=7.68
 
 * limit amplifier
-* 0.125 uA tail, 100 kohm and 1.8 pF put the zero near 0.9 MHz for about 55 deg with the 10 pF gate
-xltail ltail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.25 uA tail (0.13 to 0.35 uA over the corners), 50 kohm and 3.6 pF put the zero near 0.9 MHz
+* with the 10 pF gate. Against the 0.125 uA, 100 kohm and 1.8 pF of before, the crossover stays
+* and the mirror pole and the pole of lim move to twice their frequency, for 58 to 63 deg at
+* 15 ohm (47 before at fast_hot) and 53 to 59 deg in a 5 ohm short.
+xltail ltail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlinr lmir vref ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlinl lim rlim ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
@@ -130,12 +136,13 @@ xlldd lmir lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xllds lim lmir vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlres lim lzero vss sky130_fd_pr__res_high_po_0p35 l=100
-xlcap lzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xlres lim lzero vss sky130_fd_pr__res_high_po_0p35 l=50
+xlcap1 lzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xlcap2 lzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xlon lim en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lim is also held at vin while ss_rst is high, so after a power-up with en high the ramp does not
-* start with lim still rising on the 0.125 uA tail (about 30 us) and the driver starved
+* start with lim still rising on the tail current into 3.6 pF (about 30 us) and the driver starved
 xlrst lim ss_rstb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
