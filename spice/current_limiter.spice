@@ -47,7 +47,7 @@ xcdno cgate cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 * 0.3 pF sets the dominant pole of the equaliser loop, 75 to 80 deg at 4.4 to 8.1 MHz with 20 mA.
 * At 0.1 mA the cascode runs on about 1 uA in weak inversion, and its 22 to 29 uS against about
 * 0.3 pF on sense leave a pole near 13 MHz at fast_hot, so the loop is kept below it (57 to 69 deg
-* at 4.5 to 7.5 MHz); 0.2 pF crossed at 8.9 MHz with 43 deg there.
+* at 4.5 to 7.8 MHz); 0.2 pF crossed at 8.9 MHz with 43 deg there.
 xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * 160/0.35 lvt so that sense follows vout down to about 0.63 V in an overload; the low-voltage
 * sink below takes sense further down
@@ -77,7 +77,7 @@ xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * lgate has no capacitor, and the sink and its copy use 2.5/0.5 um fingers, because their gates
 * set the sink loop's speed. With the mirror's 5/1 um fingers they put 1.7 pF on lgate, the sink
 * loop crossed near 5 MHz inside the limit loop, and a 5 ohm short cost the limit loop 14 deg at
-* fast_hot. With 0.4 pF the sink loop crosses at 12 to 16 MHz. The copy's output joins the
+* fast_hot. With 0.4 pF the sink loop crosses at 11 to 17 MHz. The copy's output joins the
 * mirror's in rpmir. Seven fingers to sixty, not six: the cascaded copy reads the sink's current
 * within 4%, while the trip path reads up to 15% high at 1.98 V, so ten to one gave 1.17 times
 * the trip in a 5 ohm short at ff -20C.
