@@ -46,8 +46,8 @@ xcdno cgate cdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.3 pF sets the dominant pole of the equaliser loop, 75 to 80 deg at 4.4 to 8.1 MHz with 20 mA.
 * At 0.1 mA the cascode runs on about 1 uA in weak inversion, and its 22 to 29 uS against about
-* 0.3 pF on sense leave a pole near 13 MHz at fast_hot, so the loop is kept below it (57 to 69 deg
-* at 4.5 to 7.8 MHz); 0.2 pF crossed at 8.9 MHz with 43 deg there.
+* 0.3 pF on sense leave a pole near 13 MHz at fast_hot, so the loop crosses below it there
+* (57 to 69 deg at 4.5 to 7.8 MHz over the corners).
 xccc cgate vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * 160/0.35 lvt so that sense follows vout down to about 0.63 V in an overload; the low-voltage
 * sink below takes sense further down
@@ -74,10 +74,10 @@ xlvpd lgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lgate has no capacitor, and the sink and its copy use 2.5/0.5 um fingers, because their gates
-* set the sink loop's speed. With the mirror's 5/1 um fingers they put 1.7 pF on lgate, the sink
-* loop crossed near 5 MHz inside the limit loop, and a 5 ohm short cost the limit loop 14 deg at
-* fast_hot. With 0.4 pF the sink loop crosses at 11 to 17 MHz. The copy's output joins the
+* In a short the sink loop sits inside the limit loop, so it must cross well above it. Its own
+* gates are the load on lgate, which therefore has no capacitor, and the sink and its copy use
+* 2.5/0.5 um fingers: with 0.4 pF on lgate the sink loop crosses at 11 to 17 MHz, against the
+* limit loop's 3 to 6 MHz. The copy's output joins the
 * mirror's in rpmir. Seven fingers to sixty, not six: the cascaded copy reads the sink's current
 * within 4%, while the trip path reads up to 15% high at 1.98 V, so ten to one gave 1.17 times
 * the trip in a 5 ohm short at ff -20C.
@@ -90,11 +90,11 @@ xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=17.5 l=0.5 nf=7
 * resistance then closes a positive loop through the limit amplifier (gate up, less current, vin
 * up, more copy current, lim down) whose gain exceeds one at ss -20C once the sink's gate is
 * held, and the sink loop reads as positive feedback at dc. The gate sits on a long regular
-* diode at about 0.86 V, so the copy keeps 0.25 to 0.29 V over the corners, next to the sink's
-* own vds.
+* diode at 0.86 to 0.91 V, so the copy keeps 0.25 to 0.39 V over the corners at -20 and 85 C,
+* next to the sink's own vds.
 xsnlcas rpmir lvbias lvcas vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6
 + ad=8.7 as=11.6 pd=61.74 ps=82.32
-* 0.2 to 0.35 uA
+* 0.22 to 0.45 uA
 xlvbsrc lvbias ibias vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlvbdio lvbias lvbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
@@ -119,9 +119,8 @@ xrlimbot rtap vss vss sky130_fd_pr__res_high_po_0p35 l=7.68
 
 * limit amplifier
 * 0.25 uA tail (0.13 to 0.35 uA over the corners), 50 kohm and 3.6 pF put the zero near 0.9 MHz
-* with the 10 pF gate. Against the 0.125 uA, 100 kohm and 1.8 pF of before, the crossover stays
-* and the mirror pole and the pole of lim move to twice their frequency, for 58 to 63 deg at
-* 15 ohm (47 before at fast_hot) and 53 to 59 deg in a 5 ohm short.
+* with the 10 pF gate; the tail keeps the mirror pole and the pole of lim well above the 3 to
+* 6 MHz crossover, for 58 to 63 deg at 15 ohm and 53 to 59 deg in a 5 ohm short
 xltail ltail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlinr lmir vref ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
