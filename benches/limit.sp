@@ -18,8 +18,8 @@ rbase vout 0 12k
 
 * load conductance
 * The sweep runs from 1.2 mA to 24 mA by 300 us, then up to 55 mA at 1.2 V over tramp. A sweep
-* twice as slow gives the same trip within 0.1%; one twice as fast reaches the limit before the
-* limit amplifier has slewed and reads 2.7% high.
+* twice as slow reads the trip 0.4% higher at fast_hot and -20 C; one twice as fast reaches the
+* limit before the limit amplifier has slewed and reads 2.7% high.
 vgload gload 0 pwl(0 {sweep * 1m} 100u {sweep * 1m} 300u {sweep * 20m} {300u + tramp} {sweep * 46m})
 bload vout 0 i = v(vout) * v(gload)
 vgfixed gfixed 0 dc {gstart}
