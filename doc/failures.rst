@@ -487,6 +487,33 @@ A short drew 1.3 times the trip
    and a 300/1 diode hold sense down to 0.63 V, which gives a ratio of 1.17 to 1.24 for a
    5 ohm short, and the trip is set at 35 mA at tt.
 
+The limit loop had 31.5 degrees of margin in a 5 ohm short
+   The limit bench broke the limit loop only at 15 ohm, where the sense cascode carries the
+   replica's current. In a 5 ohm short (VOUT near 0.2 V) the low-voltage sink carries 99% of it
+   (386 uA at fast_hot and 85 C, saturated, gm 5.6 mS), and its 5/1 um fingers with the 0.29 pF
+   capacitor put about 2 pF on lgate against the pair's 10 uS, so the sink loop crossed at 4 to
+   6 MHz, inside the limit loop. At 5 MHz the sense node stood at 1.1 kohm, so the replica lost
+   6 degrees through its own output conductance and the copy lagged the replica by 8 degrees:
+   35.7, 41.1 and 31.5 degrees at tt, slow_cold and fast_hot (limit bench runs while designing,
+   amplifier extracted). The sink and its copy now use 2.5/0.5 um fingers and lgate carries no
+   capacitor, so the sink loop crosses at 11 to 17 MHz (40.9 degrees in the short with that
+   alone). The copy's small-signal ratio (0.118 against the trip path's 0.103) still lifted the
+   short's crossover to 5.5 MHz, so the limit amplifier runs on twice the tail with 50 kohm and
+   3.6 pF, which keeps the zero and doubles the mirror pole and the pole of lim. A 0.2 pF
+   capacitor from sense to lgate gave 42.2 degrees but took the equaliser to 45.0 degrees at
+   0.1 mA, and was not kept. The limit loop now holds 53 to 59 degrees in the short and 58 to 63
+   degrees at 15 ohm.
+
+The sense equaliser had 43.5 degrees of margin at 0.1 mA
+   The loops bench broke the equaliser only with its 60 ohm load. At 0.1 mA the replica carries
+   about 1 uA, and the sense cascode runs in weak inversion (VSG 0.15 V against a threshold of
+   0.12 V, gm 22 uS at fast_hot, 29 uS at slow_cold). Against about 0.35 pF on sense this made a
+   pole near 11 MHz, next to the loop's 8.9 MHz crossover at fast_hot. The smaller sink drain of
+   the entry above leaves about 0.3 pF on sense (47.9 degrees), and the equaliser's capacitor
+   grew from 0.2 to 0.3 pF, so the loop crosses at 4.5 to 7.8 MHz with 57 to 69 degrees, and at
+   20 mA with 75 to 80 degrees. A 0.4 pF capacitor gave 63 degrees at fast_hot but slowed the
+   equaliser more than needed.
+
 Comparator and trim DAC
 -----------------------
 
