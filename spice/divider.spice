@@ -10,7 +10,7 @@ xa3 a2 a3 vss sky130_fd_pr__res_high_po w=0.69 l=79.6
 xa4 a3 fb vss sky130_fd_pr__res_high_po w=0.69 l=79.6
 
 * lead capacitor across the upper half, 1 pf
-* its zero (0.8 to 1.4 mhz over the corners) meets the n2 pole above the 20 ma crossover
+* its zero, 0.8 to 1.4 mhz over the corners, sits near the n2 pole just above the 20 ma crossover
 xlead vout fb sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * lower half
