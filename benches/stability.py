@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 
+class PositiveFeedback(ValueError):
+    """The loop gain shows positive feedback at the sweep's first point."""
+
+
 def read_probe(path):
     """Frequencies and the complex v(x), v(y), i(probe) of one ngspice wrdata file."""
     frequencies, values = [], []
@@ -46,7 +50,9 @@ def phase_margin(frequencies, gains):
     """
     phases = [math.degrees(cmath.phase(gains[0]))]
     if abs(phases[0]) > 90:
-        raise ValueError(f"the loop has positive feedback at {frequencies[0]:g} Hz")
+        raise PositiveFeedback(
+            f"the loop has positive feedback at {frequencies[0]:g} Hz with a gain of {abs(gains[0]):.3g}"
+        )
     for gain in gains[1:]:
         step = math.degrees(cmath.phase(gain)) - phases[-1]
         phases.append(phases[-1] + step - 360 * round(step / 360))
@@ -79,11 +85,21 @@ def margins(folder, probes):
 def main(probes):
     if not probes:
         raise SystemExit("usage: stability.py PROBE... (fb, gt)")
-    found = margins(os.environ.get("SIGNOFF_DIR", "."), probes)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    # An operating point with positive feedback at dc has no margin. Its figures and pm_deg are
+    # left out, so a row that reads them fails as unmeasured, and the deck's other figures stay.
+    found = {}
+    for probe in probes:
+        try:
+            found.update(margins(folder, [probe]))
+        except PositiveFeedback as refused:
+            print(f"probe {probe}: {refused}; no margin", file=sys.stderr)
     for probe, (margin, crossing) in found.items():
         print(f"pm_{probe}_deg = {margin:.2f}")
         print(f"fc_{probe}_kHz = {crossing / 1e3:.3f}")
-    print(f"pm_deg = {min(margin for margin, _ in found.values()):.2f}")
+    if len(found) == len(probes):
+        print(f"pm_deg = {min(margin for margin, _ in found.values()):.2f}")
 
 
 if __name__ == "__main__":

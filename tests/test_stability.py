@@ -114,3 +114,48 @@ def test_ngspice_probe_files(tmp_path):
     gains = stability.loop_gain(voltage_run, current_run)
     assert len(frequencies) > 2
     assert all(gain == pytest.approx(10 / 3, rel=1e-6) for gain in gains)
+
+
+def write_probe(folder, probe, gain_of):
+    """The two wrdata files of one probe, columns as ngspice writes complex vectors."""
+    frequencies, voltage_run, current_run = sweep(gain_of)
+    for kind, run in (("v", voltage_run), ("i", current_run)):
+        lines = []
+        for frequency, values in zip(frequencies, run):
+            words = []
+            for value in values:
+                value = complex(value)
+                words += [f"{frequency:.9e}", f"{value.real:.12e}", f"{value.imag:.12e}"]
+            lines.append(" ".join(words))
+        Path(folder, f"loop_{probe}_{kind}.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_main(monkeypatch, folder, probes):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    stability.main(probes)
+
+
+@pytest.mark.parametrize("order", [("full", "half"), ("half", "full")])
+def test_main_prints_the_lower_margin(tmp_path, monkeypatch, capsys, order):
+    write_probe(tmp_path, "full", two_pole)
+    write_probe(tmp_path, "half", lambda f: two_pole(f, dc_gain=500.0))
+    run_main(monkeypatch, tmp_path, list(order))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_half_deg"]) - float(printed["pm_full_deg"]) > 5
+    assert float(printed["pm_deg"]) == float(printed["pm_full_deg"])
+
+
+def test_main_leaves_out_a_probe_with_positive_feedback(tmp_path, monkeypatch, capsys):
+    write_probe(tmp_path, "good", two_pole)
+    write_probe(tmp_path, "bad", lambda f: -two_pole(f))
+    run_main(monkeypatch, tmp_path, ["bad", "good"])
+    captured = capsys.readouterr()
+    names = [line.split(" = ")[0] for line in captured.out.splitlines()]
+    assert names == ["pm_good_deg", "fc_good_kHz"]
+    assert "probe bad: the loop has positive feedback" in captured.err
+
+
+def test_main_with_a_missing_probe_fails(tmp_path, monkeypatch):
+    write_probe(tmp_path, "good", two_pole)
+    with pytest.raises(FileNotFoundError):
+        run_main(monkeypatch, tmp_path, ["good", "absent"])
