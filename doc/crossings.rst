@@ -1,6 +1,7 @@
-Figures from one ``make crossings`` run on the schematic of the final netlists (the supply
-feedforward into N2, the low-voltage sink and the soft-start capacitor returned to VSS), the
-worst over each bench's loads and temperatures:
+Figures from one ``make crossings`` run with the error amplifier on its schematic, made before
+the amplifier was drawn, before the limiter's low-voltage sink and limit amplifier took their
+present sizes and before the divider's lead capacitor was added. The target has not been run on
+the present netlists. The figures are the worst over each bench's loads and temperatures:
 
 .. list-table::
    :header-rows: 1

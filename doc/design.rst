@@ -4,10 +4,12 @@ Design
 kalstart regulates 1.2 V from a 1.62 to 1.98 V supply with a PMOS pass device driven by a
 two-stage error amplifier through a source follower. The divider halves VOUT, so the loop holds
 fb at the 0.6 V reference. Every enable starts with a search of the amplifier's offset trim,
-then a soft-start ramp brings VOUT up from wherever it is, and the clock stops. Every figure on
-this page comes from the schematic. Row figures are those of the sign-off run reported in the
-README; the loop table, the corner samples and the crossings come from the make targets named
-with them, run on the same netlists.
+then a soft-start ramp brings VOUT up from wherever it is, and the clock stops. Every bench
+simulates the error amplifier extracted from its layout and the other blocks from their
+schematics, and so does every figure on this page unless it says otherwise. Row figures are
+those of the sign-off run reported in the README. The loop table and the corner samples come
+from the make targets named with them, run on the same netlists, and the crossings from an
+earlier run described with them.
 
 Blocks
 ------
@@ -41,7 +43,10 @@ Blocks
      - The replica current is cascoded at VOUT, mirrored 10:1 and compared with VREF across
        14 kohm. Below the cascode's reach (VOUT under about 0.63 V) a low-voltage sink, driven
        by a pair of sense against VOUT, takes the replica's current straight from sense, so the
-       replica keeps the main device's VSD in a short. The soft-start current is VREF over R_ss,
+       replica keeps the main device's VSD in a short. The sink's copy is sized to match the
+       trip path at 1.98 V and reads about 1.12 times it at 1.62 V, so at slow_cold the limited
+       current falls by up to a tenth as VOUT passes from 0.62 to 0.50 V (1 ms load sweeps
+       while designing). The soft-start current is VREF over R_ss,
        of the same resistor kind, into about 6 pF of native NMOS gates returned to VSS, and
        three copies of it leave on ``ramp`` while ss is below vref.
        While ``ss_rst`` is high, ss is held on a tap of VOUT, so the ramp starts from the
@@ -60,8 +65,9 @@ Blocks
        for 1 to 3 us before it rises, and falls at once below 1.30 V.
    * - divider, vin_decap
      - vout fb vss; vin vss
-     - Two 150 kohm res_high_po halves in a common-centroid string; 110 pF MOS capacitor with
-       1.5 ohm in series, which damps the bond wire.
+     - Two 150 kohm res_high_po halves in a common-centroid string, with a 1 pF lead capacitor
+       across the upper half; 110 pF MOS capacitor with 1.5 ohm in series, which damps the bond
+       wire.
 
 Calibration sequence
 --------------------
@@ -150,6 +156,13 @@ The dropout pull-down's detector and reference are matched devices on one tail. 
 quarter of the tail takes the detector's share first, so the pull-down carries no current in
 regulation (at most 5 nA, at ff and 85 C) and only the excess below about 115 mV of N2 is
 mirrored 40 times onto the gate.
+
+With VIN at 1.98 V N2 sits above the knee of its sinks, the flat gain from fb to N2 is whole,
+and the loop crosses near 0.8 MHz at 20 mA, close to the N2 pole (about 1 MHz with cold
+devices). The 1 pF capacitor across the upper half of the divider places a zero at 0.8 to 1.4
+MHz over the corners, which returns the phase that the N2 pole takes there. It also carries the
+first rise of VOUT to fb during the ramp, so the loop holds the gate a little higher then and
+the peak current from EN falls.
 
 The table gives the crossover, the phase margin at the probe with the lower margin, and the
 poles and zeros within a decade of the crossover, fitted to the loop bench's double-injection
@@ -246,8 +259,9 @@ channel.
 Differences from the plan
 -------------------------
 
-* The loop crosses at 0.3 to 0.7 MHz at 20 mA rather than 1.5 to 2 MHz. At the quiescent current
-  of the budget the flat gain is limited by the GBW available at N2.
+* The loop crosses at 0.38 to 0.83 MHz at 20 mA over the corners and the ends of the supply and
+  temperature ranges rather than 1.5 to 2 MHz. At the quiescent current of the budget the flat
+  gain is limited by the GBW available at N2.
 * The pass device is 6.4 mm at l = 0.18 um rather than 2 to 3 mm at 0.15 um, because the
   follower cannot take the gate below about 0.5 V at ss and -20 C and the shorter device leaks
   more than the 0.1 mA minimum load at ff and 85 C.

@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second set of cases was worked through
-the plan and the specification later. The first cut was then reviewed from its netlists and the
+The plan was reviewed before design work began, and a second set of cases was worked through the
+plan and the specification later. The first cut was then reviewed from its netlists and the
 waveforms of its sign-off run (findings 10 to 23), and the repaired design was read once more by
-a reviewer who had only the specification, the design description and the netlists (findings
-R1 to R5). The design with its corners closed was reviewed from its netlists, benches and a
-sign-off run, with operating points and trial fixes at single corners (findings 24 to 29). Each finding is listed with its failing case, its severity, the fix that the design
-carries and the bench or run that covers it. Where a row is named, its figures are those of the
-sign-off run reported in the README, from the schematic.
+a reviewer who had only the specification, the design description and the netlists (findings R1
+to R5). The design with its corners closed was reviewed from its netlists, benches and a
+sign-off run, with operating points and trial fixes at single corners (findings 24 to 29). The
+margins of the loops were then measured in a short, at light load and with cold devices at the
+top of the supply (findings 30 and 31). Each finding is listed with its failing case, its
+severity, the fix that the design carries and the bench or run that covers it. Where a row is
+named, its figures are those of the sign-off run reported in the README, with the amplifier
+extracted.
 
 Findings on the plan
 --------------------
@@ -387,3 +390,28 @@ Findings on the closed corners
        listed.
      - netlist reading; ``make crossings`` (pending row ``crossing_deadzone``); the four
        samples recorded earlier kept the pull-down under 0.2 nA.
+
+Findings on the loop margins
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - Limit loop 31.5 degrees in a 5 ohm short, sense equaliser 43.5 degrees at 0.1 mA, both
+       at fast_hot.
+     - serious
+     - Faster low-voltage sink, limit amplifier poles moved up, larger equaliser capacitor.
+     - limit and loops benches (``limit_stability``, ``local_loop_stability``).
+   * - 31
+     - 41.5 degrees at 20 mA with slow devices, VIN at 1.98 V and -20 C, where the crossover
+       doubles against the N2 pole.
+     - moderate
+     - 1 pF lead capacitor across the divider's upper half.
+     - loop bench (``phase_margin_supply_temperature``).

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry gives what was seen, its cause, and the change that cured it. Figures come from
-schematic simulations made while designing, one bench at one corner with ``signoff sim`` or a
-block deck, at the corner named; they are not sign-off figures.
+simulations made while designing, one bench at one corner with ``signoff sim`` or a block deck,
+at the corner named, on the schematic unless the entry names the amplifier extracted; they are
+not sign-off figures.
 
 Loop and gate drive
 -------------------
@@ -229,6 +230,23 @@ The first ringing measure read the recovery
    Peak-to-peak VOUT over the last 10 us after the second step read 1.02 mV at ff and 85 C,
    which was the monotonic recovery of the integrator. The bench now subtracts the change across
    the window, so that only ringing remains.
+
+The loop had 41.5 degrees of margin at 20 mA with VIN at 1.98 V and -20 C
+   The loop bench ran slow devices only at 1.62 V and typical devices only at 1.8 V and 27 C,
+   so no run put cold devices at the top of the supply. There, at slow_cold's corner and 20 mA,
+   the margin was 41.5 degrees at 706 kHz (44.4 degrees with typical devices, loop bench runs
+   while designing, amplifier extracted). At 1.62 V N2 sits at 0.14 V on the knee of the stage
+   two and FF3 sinks, which halves the flat gain from fb to N2. At 1.98 V N2 sits at 0.54 V,
+   both sinks are saturated, and the crossover doubles. N2 then stood at 242 kohm and 0.64 pF
+   extracted, a pole at 1.03 MHz that cost 32.6 degrees at the crossover, against 138 kohm and
+   1.95 pF (0.59 MHz) with the crossover at 367 kHz at 1.62 V. The follower's pole (11.5 uA, gm
+   252 uS into 6.9 pF) cost 6.8 degrees, the FF3 mirrors 5.9 and the fb tap 4.8. A 1 pF
+   capacitor across the upper half of the divider now places a zero at 0.8 to 1.4 MHz, near the
+   N2 pole, and the worst of the twelve crossings of supply and temperature reads 54.1 degrees.
+   Without C_F (44.1 degrees), with C_F of 5 by 5 um (42.6), with N2's pull-up 1.5 times
+   stronger (43.9) and with 50 fF less on N2 (43.0) the margin stayed short, and lead
+   capacitors of 0.5, 1.5 and 2 pF gave 50.6, 53.0 and 50.4 degrees (2 pF with 100 kohm in
+   series 43.0).
 
 Calibration sequence and mode changes
 -------------------------------------
@@ -514,6 +532,20 @@ The sense equaliser had 43.5 degrees of margin at 0.1 mA
    20 mA with 75 to 80 degrees. A 0.4 pF capacitor gave 63 degrees at fast_hot but slowed the
    equaliser more than needed.
 
+The limit bench stopped on an unstable operating point
+   In the CI run of 65e37bf the limit bench gave no figures for slow_cold sample 6 at -20 C,
+   because its margin script refused the 15 ohm probe, whose loop gain read 739 with positive
+   feedback at 10 Hz. ngspice reached that operating point only through its transient operating
+   point, after gmin and source stepping had failed. It has VOUT at 0.608 V, sense 110 mV above
+   VOUT and lgate at 0.53 V, where the low-voltage sink takes the replica's current from the sense
+   cascode. A load swept over 1 ms reads 41.3 mA at 0.62 V and 37.2 mA at 0.50 V in that sample,
+   because the sink's copy, sized to match the trip path at 1.98 V, reads about 1.12 times the
+   trip path at 1.62 V. With 15 ohm the load line crosses that fold, and a transient into 15 ohm
+   was still falling 6.5 mV per 100 us after 300 us. The margin script now leaves out the margin
+   of a probe with positive feedback at dc and says so, so the trip of that run is kept and a row
+   that reads the margin fails as unmeasured. The fold itself is not repaired and stands in the
+   pending list.
+
 Comparator and trim DAC
 -----------------------
 
@@ -567,5 +599,9 @@ Three rows missed with the amplifier extracted
    peak supply current from EN (22.1 mA at slow_cold against 21 mA, 20.2 mA on the schematic in
    the CI run of 97fca07), the peak current of the mode changes (23.8 mA above the load at tt,
    20.9 mA on the schematic) and the error after a warm re-enable in four of the eight fast_hot
-   samples (36.6 to 50.2 mV against 15 mV, 8.3 mV worst on the schematic). Their cause has not
-   been analysed yet, and they stand in the pending list with both figures.
+   samples (36.6 to 50.2 mV against 15 mV, 8.3 mV worst on the schematic). The divider's lead
+   capacitor of the entry on the loop at 1.98 V and -20 C carries the first rise of VOUT to fb, so
+   the gate stops higher at the start of the ramp (0.612 V against 0.602 V) and the steepest slope
+   falls from 21.5 to 19.1 mV/us (wake bench runs while designing). Both peak currents are met
+   since (19.5 mA and 19.8 mA in the CI run of 65e37bf). The error after a warm re-enable is still
+   missed in the same four samples (31.9 to 48.3 mV) and has not been analysed.
