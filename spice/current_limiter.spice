@@ -77,10 +77,11 @@ xlvoff lgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * In a short the sink loop sits inside the limit loop, so it must cross well above it. Its own
 * gates are the load on lgate, which therefore has no capacitor, and the sink and its copy use
 * 2.5/0.5 um fingers: with 0.4 pF on lgate the sink loop crosses at 11 to 17 MHz, against the
-* limit loop's 3 to 6 MHz. The copy's output joins the
-* mirror's in rpmir. Seven fingers to sixty, not six: the cascaded copy reads the sink's current
-* within 4%, while the trip path reads up to 15% high at 1.98 V, so ten to one gave 1.17 times
-* the trip in a 5 ohm short at ff -20C.
+* limit loop's 3 to 6 MHz. The copy's output joins the mirror's in rpmir.
+* Seven fingers to sixty, not six: the cascaded copy reads the sink's current within 4%, while
+* the trip path reads up to 15% high at 1.98 V, so ten to one gave 1.17 times the trip in a 5 ohm
+* short at ff -20C. At 1.62 V the copy then reads about 1.12 times the trip path, and at slow_cold
+* the limited current falls by up to a tenth as the sink takes over from the cascode.
 xsnlow sense lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=60
 + ad=21.75 as=22.475 pd=184.8 ps=190.96
 xsnlout lvcas lgate_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=17.5 l=0.5 nf=7
