@@ -99,17 +99,9 @@ def analyse(frequencies, gains):
     raise ValueError(f"no fit of up to {ORDERS[-1][0]} poles meets {TOLERANCE_DB} dB and {TOLERANCE_DEG} deg")
 
 
-def folder_gains(folder, probe):
-    frequencies, voltage_run = stability.read_probe(Path(folder, f"loop_{probe}_v.txt"))
-    current_frequencies, current_run = stability.read_probe(Path(folder, f"loop_{probe}_i.txt"))
-    if current_frequencies != frequencies:
-        raise ValueError(f"{folder}: the two runs of probe {probe} have different sweeps")
-    return frequencies, stability.loop_gain(voltage_run, current_run)
-
-
 def worst_probe(folder, probes=("fb", "gt")):
     """The analysis of the probe with the lower margin, with that probe's name."""
-    found = [(analyse(*folder_gains(folder, probe)), probe) for probe in probes]
+    found = [(analyse(*stability.probe_gains(folder, probe)), probe) for probe in probes]
     return min(found, key=lambda pair: pair[0]["margin"])
 
 

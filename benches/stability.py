@@ -71,15 +71,17 @@ def phase_margin(frequencies, gains):
     return worst
 
 
+def probe_gains(folder, probe):
+    """Frequencies and loop gain of one probe from its two wrdata files in folder."""
+    frequencies, voltage_run = read_probe(Path(folder, f"loop_{probe}_v.txt"))
+    current_frequencies, current_run = read_probe(Path(folder, f"loop_{probe}_i.txt"))
+    if current_frequencies != frequencies:
+        raise ValueError(f"{folder}: the two runs of probe {probe} have different sweeps")
+    return frequencies, loop_gain(voltage_run, current_run)
+
+
 def margins(folder, probes):
-    found = {}
-    for probe in probes:
-        frequencies, voltage_run = read_probe(Path(folder, f"loop_{probe}_v.txt"))
-        current_frequencies, current_run = read_probe(Path(folder, f"loop_{probe}_i.txt"))
-        if current_frequencies != frequencies:
-            raise ValueError(f"the two runs of probe {probe} have different sweeps")
-        found[probe] = phase_margin(frequencies, loop_gain(voltage_run, current_run))
-    return found
+    return {probe: phase_margin(*probe_gains(folder, probe)) for probe in probes}
 
 
 def main(probes):
@@ -92,7 +94,7 @@ def main(probes):
     found = {}
     for probe in probes:
         try:
-            found.update(margins(folder, [probe]))
+            found[probe] = phase_margin(*probe_gains(folder, probe))
         except PositiveFeedback as refused:
             print(f"probe {probe}: {refused}; no margin", file=sys.stderr)
     for probe, (margin, crossing) in found.items():
