@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import poles  # noqa: E402
+from probe_files import write_probe_files  # noqa: E402
 
 
 def loop(frequency, dc_gain=2000.0, zero=150e3, rhp_zero=None, first=100.0, second=200e3, third=2e6):
@@ -20,29 +21,6 @@ def loop(frequency, dc_gain=2000.0, zero=150e3, rhp_zero=None, first=100.0, seco
 
 def sweep(points_per_decade=20):
     return [10 * 10 ** (k / points_per_decade) for k in range(7 * points_per_decade + 1)]
-
-
-def write_probe_files(folder, probe, gain_of):
-    """wrdata files whose double injection gives back gain_of exactly.
-
-    Tv = Ti = 2 T + 1 makes Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2) equal to T.
-    """
-    voltage_lines, current_lines = [], []
-    for frequency in sweep():
-        each = 2 * gain_of(frequency) + 1
-        vx, vy, probe_current = -each, 1, -1 / (1 + each)
-        voltage_lines.append(row(frequency, vx, vy, 0))
-        current_lines.append(row(frequency, 0, 1, probe_current))
-    Path(folder, f"loop_{probe}_v.txt").write_text("\n".join(voltage_lines) + "\n")
-    Path(folder, f"loop_{probe}_i.txt").write_text("\n".join(current_lines) + "\n")
-
-
-def row(frequency, *values):
-    words = []
-    for value in values:
-        value = complex(value)
-        words += [f"{frequency:.9e}", f"{value.real:.12e}", f"{value.imag:.12e}"]
-    return " ".join(words)
 
 
 def analysed(gain_of):
@@ -79,8 +57,8 @@ def test_complex_pair_reported_once_with_its_q():
 @pytest.mark.parametrize("low_probe", ["fb", "gt"])
 def test_worst_probe_takes_the_lower_margin_in_either_order(tmp_path, low_probe):
     high_probe = "gt" if low_probe == "fb" else "fb"
-    write_probe_files(tmp_path, low_probe, lambda f: loop(f, third=400e3))
-    write_probe_files(tmp_path, high_probe, loop)
+    write_probe_files(tmp_path, low_probe, lambda f: loop(f, third=400e3), sweep())
+    write_probe_files(tmp_path, high_probe, loop, sweep())
     result, probe = poles.worst_probe(tmp_path)
     assert probe == low_probe
     assert result["margin"] < analysed(loop)["margin"] - 10
@@ -89,8 +67,8 @@ def test_worst_probe_takes_the_lower_margin_in_either_order(tmp_path, low_probe)
 def test_table_names_corner_and_load(tmp_path):
     folder = tmp_path / "slow_cold_iload_20m"
     folder.mkdir()
-    write_probe_files(folder, "fb", loop)
-    write_probe_files(folder, "gt", loop)
+    write_probe_files(folder, "fb", loop, sweep())
+    write_probe_files(folder, "gt", loop, sweep())
     text = poles.table([folder])
     assert "   * - slow_cold\n     - 20 mA\n" in text
 
@@ -98,7 +76,7 @@ def test_table_names_corner_and_load(tmp_path):
 def test_missing_probe_file_fails(tmp_path):
     folder = tmp_path / "tt_iload_1m"
     folder.mkdir()
-    write_probe_files(folder, "fb", loop)
+    write_probe_files(folder, "fb", loop, sweep())
     with pytest.raises(FileNotFoundError):
         poles.table([folder])
 
@@ -111,7 +89,7 @@ def test_folder_that_is_not_a_loop_run_fails(tmp_path):
 def test_garbled_probe_file_fails(tmp_path):
     folder = tmp_path / "tt_iload_1m"
     folder.mkdir()
-    write_probe_files(folder, "gt", loop)
+    write_probe_files(folder, "gt", loop, sweep())
     Path(folder, "loop_fb_v.txt").write_text("1.0e+03 -8.4e-01 0.0e+00\n")
     Path(folder, "loop_fb_i.txt").write_text("1.0e+03 -8.4e-01 0.0e+00\n")
     with pytest.raises(ValueError, match="columns"):

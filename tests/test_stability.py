@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import stability  # noqa: E402
+from probe_files import write_probe_files  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -27,8 +28,12 @@ def two_pole(frequency, dc_gain=1000.0, first=1e3, second=1e6):
     return dc_gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
 
 
+def sweep_frequencies(points=400):
+    return [10 * 10 ** (6 * k / points) for k in range(points + 1)]
+
+
 def sweep(gain_of, points=400):
-    frequencies = [10 * 10 ** (6 * k / points) for k in range(points + 1)]
+    frequencies = sweep_frequencies(points)
     voltage_run = [solve_toy(gain_of(f), 1, 0) for f in frequencies]
     current_run = [solve_toy(gain_of(f), 0, 1) for f in frequencies]
     return frequencies, voltage_run, current_run
@@ -116,20 +121,6 @@ def test_ngspice_probe_files(tmp_path):
     assert all(gain == pytest.approx(10 / 3, rel=1e-6) for gain in gains)
 
 
-def write_probe(folder, probe, gain_of):
-    """The two wrdata files of one probe, columns as ngspice writes complex vectors."""
-    frequencies, voltage_run, current_run = sweep(gain_of)
-    for kind, run in (("v", voltage_run), ("i", current_run)):
-        lines = []
-        for frequency, values in zip(frequencies, run):
-            words = []
-            for value in values:
-                value = complex(value)
-                words += [f"{frequency:.9e}", f"{value.real:.12e}", f"{value.imag:.12e}"]
-            lines.append(" ".join(words))
-        Path(folder, f"loop_{probe}_{kind}.txt").write_text("\n".join(lines) + "\n")
-
-
 def run_main(monkeypatch, folder, probes):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     stability.main(probes)
@@ -137,8 +128,8 @@ def run_main(monkeypatch, folder, probes):
 
 @pytest.mark.parametrize("order", [("full", "half"), ("half", "full")])
 def test_main_prints_the_lower_margin(tmp_path, monkeypatch, capsys, order):
-    write_probe(tmp_path, "full", two_pole)
-    write_probe(tmp_path, "half", lambda f: two_pole(f, dc_gain=500.0))
+    write_probe_files(tmp_path, "full", two_pole, sweep_frequencies())
+    write_probe_files(tmp_path, "half", lambda f: two_pole(f, dc_gain=500.0), sweep_frequencies())
     run_main(monkeypatch, tmp_path, list(order))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["pm_half_deg"]) - float(printed["pm_full_deg"]) > 5
@@ -146,8 +137,8 @@ def test_main_prints_the_lower_margin(tmp_path, monkeypatch, capsys, order):
 
 
 def test_main_leaves_out_a_probe_with_positive_feedback(tmp_path, monkeypatch, capsys):
-    write_probe(tmp_path, "good", two_pole)
-    write_probe(tmp_path, "bad", lambda f: -two_pole(f))
+    write_probe_files(tmp_path, "good", two_pole, sweep_frequencies())
+    write_probe_files(tmp_path, "bad", lambda f: -two_pole(f), sweep_frequencies())
     run_main(monkeypatch, tmp_path, ["bad", "good"])
     captured = capsys.readouterr()
     names = [line.split(" = ")[0] for line in captured.out.splitlines()]
@@ -156,6 +147,6 @@ def test_main_leaves_out_a_probe_with_positive_feedback(tmp_path, monkeypatch, c
 
 
 def test_main_with_a_missing_probe_fails(tmp_path, monkeypatch):
-    write_probe(tmp_path, "good", two_pole)
+    write_probe_files(tmp_path, "good", two_pole, sweep_frequencies())
     with pytest.raises(FileNotFoundError):
         run_main(monkeypatch, tmp_path, ["good", "absent"])
