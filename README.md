@@ -37,8 +37,10 @@ schematic. The figures come from the CI sign-off run of commit 75bf09b (`make te
 `.ci/run` on a clean clone), and each is the worst over the corners tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low), over
 the temperatures and loads that a row names, and over eight mismatch samples at every corner
-where the row asks for them. The later commits change only the documents, the wake plot and
-one comment.
+where the row asks for them. The later commits change the documents, the wake plot and one
+comment, and move the margin and pole scripts' reading of probe files into one function; those
+scripts, run again on the 99 loop, limit and loops run folders of that CI run, print exactly
+what the CI run's posts printed, and the whole CI was not run again.
 
 | row | limit | worst, amplifier extracted | where | status |
 |---|---|---|---|---|
